@@ -1,0 +1,55 @@
+Woomet comparator and DAC: bit-dependent charge into INT at a fixed INT
+.include "$ROOT/build/netlist/core.spice"
+
+* SUPPLY, SENSOR AND REFERENCE AT x = 0
+vsupply vdd 0 {vdd}
+rsensor vdd sense 20k tc1=1.5m
+rreference vdd ref 20k tc1=1.5m
+cpad_sense sense 0 5p
+cpad_ref ref 0 5p
+ibias vdd ibias 1u
+rbias_out vdd ibias 50meg
+
+* INT HELD AT MID-SUPPLY
+* The integrator capacitor is left out, so that the current in vint is the charge that
+* the core and the comparator put into INT.
+vint int 0 {vdd/2}
+
+* DECISION PATTERN
+* The comparator threshold is mid-supply -+10 mV from its own source, so that INM's kickback
+* stays out of vint.
+vmiddle middle 0 {vdd/2}
+* 0101 for 20 cycles, then 0011, each step half a period before a CLK rise.
+vpattern middle inm pwl(0 10m 1.5u 10m {1.5u+5n} -10m 2.5u -10m {2.5u+5n} 10m 3.5u 10m 
++ {3.5u+5n} -10m 4.5u -10m {4.5u+5n} 10m 5.5u 10m {5.5u+5n} -10m 6.5u -10m {6.5u+5n} 10m 
++ 7.5u 10m {7.5u+5n} -10m 8.5u -10m {8.5u+5n} 10m 9.5u 10m {9.5u+5n} -10m 10.5u -10m 
++ {10.5u+5n} 10m 11.5u 10m {11.5u+5n} -10m 12.5u -10m {12.5u+5n} 10m 13.5u 10m {13.5u+5n} -10m 
++ 14.5u -10m {14.5u+5n} 10m 15.5u 10m {15.5u+5n} -10m 16.5u -10m {16.5u+5n} 10m 17.5u 10m 
++ {17.5u+5n} -10m 18.5u -10m {18.5u+5n} 10m 19.5u 10m {19.5u+5n} -10m 20.5u -10m {20.5u+5n} 10m 
++ 22.5u 10m {22.5u+5n} -10m 24.5u -10m {24.5u+5n} 10m 26.5u 10m {26.5u+5n} -10m 28.5u -10m 
++ {28.5u+5n} 10m 30.5u 10m {30.5u+5n} -10m 32.5u -10m {32.5u+5n} 10m 34.5u 10m {34.5u+5n} -10m 
++ 36.5u -10m {36.5u+5n} 10m 38.5u 10m {38.5u+5n} -10m 40.5u -10m {40.5u+5n} 10m 42.5u 10m 
++ {42.5u+5n} -10m)
+
+* CLOCK
+vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+rclock clock_source clk 50
+vrst rst 0 0
+
+* CORE, COMPARATOR AND CLOCK
+xcore vdd 0 ibias sense ref int vref vrst dsnk dsnkb dsrc dsrcb core
+xcomparator vdd 0 int inm phi1 phi1b phi2 phi2b rst bit dsnk dsnkb dsrc dsrcb comparator
+xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen
+
+.tran 10n 44u
+
+.control
+set num_threads=1
+save i(vint) v(bit)
+run
+meas tran charge_alternate integ i(vint) from=4.2u to=20.2u
+meas tran charge_pairs integ i(vint) from=24.2u to=40.2u
+let charge = abs(charge_alternate - charge_pairs) / 16 * 1e15
+echo "charge = $&charge"
+.endc
+.end

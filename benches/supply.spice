@@ -1,0 +1,45 @@
+Woomet channel: supply current at x = -5%, sensor excitation included
+.include "$ROOT/spice/woomet_channel.spice"
+
+.param x=-0.05
+
+* SUPPLY AND SENSOR
+vsupply supply 0 pwl(0 0 5u {vdd})
+rsupply supply vdd 10
+rsensor vdd sense {20k*(1+x)} tc1=1.5m
+rreference vdd ref 20k tc1=1.5m
+cpad_sense sense 0 5p
+cpad_ref ref 0 5p
+
+* BIAS CURRENT FROM THE SAME SUPPLY
+ibias vdd ibias 1u
+rbias_out vdd ibias 50meg
+
+* CLOCK FROM ITS OWN SOURCE
+vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+rclock clock_source clk 50
+
+* RESET, EXTERNAL SENSOR SELECTED
+vrst rst_source 0 pwl(0 0 5u {vdd} 6.1u {vdd} 6.105u 0)
+rrst rst_source rst 1k
+vtest_zero test_zero 0 0
+vtest_gain test_gain 0 0
+
+* CHANNEL
+xchannel vdd 0 sense ref ibias clk rst test_zero test_gain bit
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 valid
++ woomet_channel
+
+* The operating point is taken from a transient, 64 cycles after 20 us of settling, because a
+* failed operating point would leave the latches metastable without a word.
+.tran 50n 84u
+
+.control
+set num_threads=1
+save i(vsupply)
+run
+meas tran supply_average avg i(vsupply) from=20u to=84u
+let idd = -supply_average * 1e6
+echo "idd = $&idd"
+.endc
+.end
