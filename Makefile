@@ -1,7 +1,7 @@
-PDK_ROOT ?= /opt/pdk
-PDK ?= sky130A
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
 PYTHON ?= python3
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC := xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
