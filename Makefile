@@ -6,6 +6,10 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
+# Sign-off starts more simulations than there are cores. The nine channel runs and four ripple runs
+# would otherwise run in two waves of about 45 minutes each.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 + 1 )))
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
@@ -50,7 +54,7 @@ unit:
 
 test: all unit
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 core tester model:

@@ -16,20 +16,20 @@ rbias_out vdd ibias 50meg
 vint int 0 {vdd/2}
 
 * DECISION PATTERN
-* The comparator threshold is mid-supply -+10 mV from its own source, so that INM's kickback
+* The comparator threshold is mid-supply -+100 mV from its own source, so that INM's kickback
 * stays out of vint.
 vmiddle middle 0 {vdd/2}
 * 0101 for 20 cycles, then 0011, each step half a period before a CLK rise.
-vpattern middle inm pwl(0 10m 1.5u 10m {1.5u+5n} -10m 2.5u -10m {2.5u+5n} 10m 3.5u 10m 
-+ {3.5u+5n} -10m 4.5u -10m {4.5u+5n} 10m 5.5u 10m {5.5u+5n} -10m 6.5u -10m {6.5u+5n} 10m 
-+ 7.5u 10m {7.5u+5n} -10m 8.5u -10m {8.5u+5n} 10m 9.5u 10m {9.5u+5n} -10m 10.5u -10m 
-+ {10.5u+5n} 10m 11.5u 10m {11.5u+5n} -10m 12.5u -10m {12.5u+5n} 10m 13.5u 10m {13.5u+5n} -10m 
-+ 14.5u -10m {14.5u+5n} 10m 15.5u 10m {15.5u+5n} -10m 16.5u -10m {16.5u+5n} 10m 17.5u 10m 
-+ {17.5u+5n} -10m 18.5u -10m {18.5u+5n} 10m 19.5u 10m {19.5u+5n} -10m 20.5u -10m {20.5u+5n} 10m 
-+ 22.5u 10m {22.5u+5n} -10m 24.5u -10m {24.5u+5n} 10m 26.5u 10m {26.5u+5n} -10m 28.5u -10m 
-+ {28.5u+5n} 10m 30.5u 10m {30.5u+5n} -10m 32.5u -10m {32.5u+5n} 10m 34.5u 10m {34.5u+5n} -10m 
-+ 36.5u -10m {36.5u+5n} 10m 38.5u 10m {38.5u+5n} -10m 40.5u -10m {40.5u+5n} 10m 42.5u 10m 
-+ {42.5u+5n} -10m)
+vpattern middle inm pwl(0 100m 1.5u 100m {1.5u+5n} -100m 2.5u -100m {2.5u+5n} 100m 3.5u 100m 
++ {3.5u+5n} -100m 4.5u -100m {4.5u+5n} 100m 5.5u 100m {5.5u+5n} -100m 6.5u -100m {6.5u+5n} 100m 
++ 7.5u 100m {7.5u+5n} -100m 8.5u -100m {8.5u+5n} 100m 9.5u 100m {9.5u+5n} -100m 10.5u -100m 
++ {10.5u+5n} 100m 11.5u 100m {11.5u+5n} -100m 12.5u -100m {12.5u+5n} 100m 13.5u 100m {13.5u+5n} -100m 
++ 14.5u -100m {14.5u+5n} 100m 15.5u 100m {15.5u+5n} -100m 16.5u -100m {16.5u+5n} 100m 17.5u 100m 
++ {17.5u+5n} -100m 18.5u -100m {18.5u+5n} 100m 19.5u 100m {19.5u+5n} -100m 20.5u -100m {20.5u+5n} 100m 
++ 22.5u 100m {22.5u+5n} -100m 24.5u -100m {24.5u+5n} 100m 26.5u 100m {26.5u+5n} -100m 28.5u -100m 
++ {28.5u+5n} 100m 30.5u 100m {30.5u+5n} -100m 32.5u -100m {32.5u+5n} 100m 34.5u 100m {34.5u+5n} -100m 
++ 36.5u -100m {36.5u+5n} 100m 38.5u 100m {38.5u+5n} -100m 40.5u -100m {40.5u+5n} 100m 42.5u 100m 
++ {42.5u+5n} -100m)
 
 * CLOCK
 vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
@@ -41,7 +41,7 @@ xcore vdd 0 ibias sense ref int vref vrst dsnk dsnkb dsrc dsrcb core
 xcomparator vdd 0 int inm phi1 phi1b phi2 phi2b rst bit dsnk dsnkb dsrc dsrcb comparator
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen
 
-.tran 10n 44u
+.tran 10n 44u 0 2n
 
 .control
 set num_threads=1

@@ -182,9 +182,11 @@ def comparator():
     s.nor2('QB', 1300, 250, 'SETN', 'Q', 'QB')
 
     s.note(1000, 500, "RETIMING LATCH")
-    s.tgate('IN', 1000, 600, 'Q', 'LAT', 'PHI2', 'PHI2B', note='minimum logic')
+    s.inv('QD', 800, 600, 'QB', 'QD', wn=0.84, wp=1.68,
+          note='buffer, so that the held LAT never drives back into the SR latch')
+    s.tgate('IN', 1000, 600, 'QD', 'LAT', 'PHI2', 'PHI2B', note='minimum logic')
     s.inv('L', 1200, 600, 'LAT', 'LATB')
-    s.inv('F', 1400, 600, 'LATB', 'LATF')
+    s.inv('F', 1400, 600, 'LATB', 'LATF', ln=0.5, lp=0.5, note='weak keeper, long channel')
     s.tgate('FB', 1600, 600, 'LATF', 'LAT', 'PHI2B', 'PHI2')
 
     s.note(0, 800, "OUTPUTS")

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan of the channel was read against the specification before the first circuit, and again for
+the cases below. Each row gives the failing case that was shown, its severity, the fix, and the bench
+or run that covers it. "Built" means that the bench exists and runs in CI; "not yet built" means that
+the part is on the pending list (signoff/pending).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Reset tied INT to VREF while the Ir source stayed on INT. Ir + Idiff (0.7 to 1.7 uA) then ran
+       into a high-impedance VREF, which rose 0.3 V and pushed the PMOS outputs out of saturation.
+     - serious
+     - RST parks both DAC halves on their dumps with separate controls. INT is tied to VRST, and
+       VREF is a separate tap. VRST is a class-A nfet_01v8_lvt follower with a 3 uA sink rather
+       than the planned push-pull node, because a push-pull follower has no headroom at 1.6 V. It
+       takes +-1.5 uA with 21 to 25 mV of movement (``core_dc``, schematic).
+     - channel bench prints INT - VREF at the end of each reset (``int_start_mv``); row
+       ``vrst_hold`` of ``core_dc`` at every corner. Built.
+   * - R2
+     - The zero pair's own res_high_po mismatch (about 0.13% of x, 2.6 counts of 256 at 1 sigma)
+       enters every zero-corrected reading, and no corner run carries mismatch.
+     - serious
+     - TEST_ZERO = 1, TEST_GAIN = 1 selects the zero pair crossed, and the stored zero is the mean
+       of the straight and crossed zero pair.
+     - crossed zero in every channel run (built); mismatch run of the zero procedure on core and
+       test_pairs not yet built.
+   * - R3
+     - A TEST change in mid-window averaged two modes (49 counts in the stored zero), and the counter
+       ignored RST.
+     - serious
+     - RST clears the counter and the window opens on the first CLK rise after it. A TEST change
+       restarts the window and withholds VALID for one window.
+     - the channel runs use RST and the counter's VALID (built); counter bench with mid-window RST
+       and TEST changes, and the Icarus reset test, not yet built.
+   * - R4
+     - The counter stood outside the transistor runs.
+     - serious
+     - The channel runs the SystemVerilog counter through d_cosim with Icarus.
+     - channel bench reads CODE and VALID from the counter. Built.
+   * - R5
+     - Bit-dependent charge costs 0.51 count of 256 per 2.5 fC, which took the density budget to 2.10.
+     - serious
+     - Bit-dependent charge held to 1.0 fC a cycle.
+     - row ``bit_charge`` of the ``kickback`` bench (comparator and DAC, patterns 0101 and 0011).
+       Built.
+   * - R6
+     - The offset budget left out IB mismatch through Vsg of M1, and 300 um2 followers give 0.48 mV.
+     - serious
+     - IB sinks cascoded and matched to 0.4%, followers 430 um2 in weak inversion, target 0.40%.
+     - row ``offset_sigma`` (30 samples, built); ``make mismatch`` at 200 samples (built, not
+       yet run).
+   * - R7
+     - The integrator window was checked with a nominal packet, and the DAC moved up to 0.115 T after
+       sampling, so the claimed input range did not exist.
+     - serious
+     - DAC within 0.05 T of sampling, cascodes for 0.30 V, VREF = VDD/2 within 30 mV. The range is
+       stated as about -9% to +11% of x at ss_1v60_0C.
+     - channel bench prints the smallest headroom of INT (``int_headroom_mv``); rows
+       ``evaluate_window`` and ``vref_tap``. The passive crossing run is not yet built.
+   * - R8
+     - The IB/8 part of Ir did not share the drain voltage of the shunt copies.
+     - minor
+     - M2, the IB sinks and every copy are cascoded from one VCN.
+     - row ``ir_ratio`` of ``core_dc`` at every corner. Built.
+   * - R9
+     - The PMOS flip had no budget line.
+     - minor
+     - Budget line of 0.15% (0.16 count).
+     - row ``flip_ratio`` of ``core_dc``. Built.
+   * - R10
+     - Rin = 40 ohm needs a loop gain near 500, not 1500.
+     - minor
+     - Corrected.
+     - rows ``input_node`` and ``fvf_phase_margin``, on the schematic (built); on the extracted core,
+       not yet built.
+   * - R11
+     - The FVF bias was counted on top of the excitation that carries it.
+     - minor
+     - Supply budget corrected to 49.4 uA.
+     - row ``supply_current``. Built.
+   * - R12
+     - Comparing model and transistors after zero correction adds up to 1 count of quantization.
+     - minor
+     - The model is compared on raw densities from the same reset state.
+     - row ``model_agreement``, not yet built.
+   * - R13
+     - The run estimates came to 40 to 80 minutes a landing.
+     - minor
+     - x is a row parameter, so runs spread over the cores, and faults aim at short benches.
+     - CI log; seconds a cycle recorded in the README.
+   * - R14
+     - The on-chip pairs run at 10 uA at every corner while the sensor current moves by up to 20%, so
+       an absolute offset is removed with up to 20% error.
+     - minor
+     - None. It is about 0.014% of x.
+     - mismatch run of R2, not yet built.
+   * - R15
+     - Follower offset scales with 1/(1+x), so the zero correction leaves about 0.2 count (1 sigma)
+       at x = -5%.
+     - minor
+     - None. Recorded for the datasheet.
+     - mismatch run of R2 at x = -5%, not yet built.
+   * - R16
+     - Off-state leakage of the wide select and reset switches at ff_2v00_85C was not worked.
+     - open
+     - Select switches and reset switch sized for leakage as well as Ron.
+     - row ``select_leakage`` of the ``test_pairs`` bench. Built.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The channel bench takes a fresh zero at each corner, while the product subtracts one zero
+       stored at test (1.8 V, 27 C). A flip ratio that moves by 0.15% between test and use moves
+       the reading at x = 0 by up to 3.1 counts of 256.
+     - serious
+     - None yet. The rule for the run: store the zero at 1.8 V and 27 C, apply it to readings at
+       the supply and temperature limits, same process and seed.
+     - not yet built, listed as ``stored_zero``. Until then the corner rows show a zero taken at
+       the corner.
+   * - S2
+     - The input-node row is meant for the extracted core, but its bench runs the schematic, which
+       would miss 600 ohm of wiring between XS and the follower (0.6 mV over full scale).
+     - serious
+     - The input_node bench must simulate the freshly extracted core with wire resistance ("rc"),
+       and fail when that netlist is missing.
+     - not yet built (no core layout); the row stays pending.
+   * - S3
+     - The TEST codes were written as bit pairs (01, 10) that can be read in either pin order. A
+       tester programmed by pin name would average the gain pair with the crossed zero pair and store
+       a zero of about 39 counts.
+     - serious
+     - One column per pin everywhere: external 0/0, zero pair TEST_ZERO = 1 and TEST_GAIN = 0, gain
+       pair 0/1, zero pair crossed 1/1. The decode, the benches and the documents use this table.
+     - ``test_pairs`` bench reads each mode by pin name; the channel bench selects the zero pair
+       with TEST_ZERO = 1, TEST_GAIN = 0. Built.
