@@ -1,6 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
-PYTHON ?= python3
+PYTHON ?= /usr/bin/python3
 XSCHEMRC := xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -33,8 +33,9 @@ vrst rst_source 0 pwl(0 0 5u {vdd} {start+6.1u} {vdd} {start+6.105u} 0
 + {start+segment*1u} 0 {start+segment*1u+5n} {vdd} {start+segment*1u+6.1u} {vdd}
 + {start+segment*1u+6.105u} 0)
 rrst rst_source rst 1k
-vtest_zero test_zero 0 0
-vtest_gain test_gain 0 0
+vtest test_source 0 0
+rtest_zero test_source test_zero 1k
+rtest_gain test_source test_gain 1k
 
 * CHANNEL
 xchannel vdd 0 sense ref ibias clk rst test_zero test_gain bit

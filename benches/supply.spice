@@ -22,8 +22,9 @@ rclock clock_source clk 50
 * RESET, EXTERNAL SENSOR SELECTED
 vrst rst_source 0 pwl(0 0 5u {vdd} 30.1u {vdd} 30.105u 0)
 rrst rst_source rst 1k
-vtest_zero test_zero 0 0
-vtest_gain test_gain 0 0
+vtest test_source 0 0
+rtest_zero test_source test_zero 1k
+rtest_gain test_source test_gain 1k
 
 * CHANNEL
 xchannel vdd 0 sense ref ibias clk rst test_zero test_gain bit

@@ -80,6 +80,28 @@ Wrong comparator decisions in long transients
      transient benches of the channel limit the step to 2 ns, which costs about 0.6 s of CPU a
      simulated cycle.
 
+Start-up from the supply ramp
+   The first channel runs released RST 6 us after the start of the supply ramp. INT still sat at
+   0 V at that moment, 0.79 V below VREF, because the bias bank charges the large gates of the IB
+   sinks from the 1 uA bench current. The first reset now lasts until 46 us, and every later reset
+   finds INT within about 10 mV of VREF.
+
+Supply ripple at the fast corner, not yet mended
+   Under the 50 mV ripple and the 20 mV clock-edge steps, the count at ff_2v00_85C and x = -5%
+   moved by 10.5 counts of 256 (clean -106.5, disturbed -96), against 0 to 0.5 at the other three
+   points of the row. In the same runs INT rose to 1.83 V at ff and x = +5%, 140 mV past the
+   0.3 V headroom of the output devices. The cause is not analysed yet, and the row stays pending.
+
+Ripple runs stopped with a time step too small
+   The first ripple bench tied TEST_ZERO and TEST_GAIN straight to a 0 V source, and all four runs
+   stopped 3 us into the disturbed segment with "timestep too small" at that source's branch. The
+   pins are now driven through 1 kOhm, as in the channel bench, and the runs complete.
+
+Run time-out under load
+   The first whole sign-off run gave each channel run 60 minutes. With thirteen long runs shared
+   over eight cores, none of the nine channel runs finished in that time, so no density was
+   measured. The channel and ripple runs now have 100 minutes.
+
 Window counter
 --------------
 

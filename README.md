@@ -37,7 +37,35 @@ estimated wire loads of `spice/woomet_channel.spice`), simulated in ngspice thro
 `signoff sim` or `signoff run`. No block is drawn yet, so no figure comes from an extracted
 layout, and no real-number model exists yet.
 
-RESULTS_TABLE
+Block rows were made by `signoff run signoff/woomet.toml` on 2026-12-22 (schematic, worst of
+the three corners unless a corner is named). The channel figures at 1024 cycles are printed by
+every CI run in its sign-off table (build/signoff/woomet/spec/table.md); the 256-cycle quick looks
+below were made with `signoff sim ... channel --at "x=... cycles=256"` (schematic), where
+quantization alone can reach 2.4 counts of 256.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| density against 8x/(1+x), quick look, x = +5% | 2 counts of 256 | 0.52 and 1.52 (two runs) | tt_1v80_27C |
+| density against 8x/(1+x), quick look, x = -5% | 2 counts of 256 | 0.79, 0.21, 1.79 | tt, ss, ff |
+| supply ripple count shift, 1024 cycles, `signoff sim ... ripple` | 2 counts of 256 | 0 and 0.5 (ss), 0.5 and 10.5 (ff, x = -5%: missed) | ss_1v60_0C, ff_2v00_85C |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.366 | tt_1v80_27C |
+| input-node movement, x = -5% to +5% | 0.5 mV | 0.0132 | ff_2v00_85C (schematic, not yet extracted) |
+| FVF phase margin, two-node return ratio | at least 55 deg | 60.8 | ss_1v60_0C (schematic, not yet extracted) |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.2 | tt_1v80_27C |
+| Ir against Iref/8 (R8) | 0.3 % | 0.049 | ss_1v60_0C |
+| PMOS flip ratio (R9) | 0.15 % | 0.014 | ss_1v60_0C |
+| VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C |
+| VREF against VDD/2 (R7) | 30 mV | below 1e-9 | every corner |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.98 | ff_2v00_85C |
+| CLK rise to PHI2 rise (R7) | 40 ns | 31.9 | ss_1v60_0C |
+| PHI1 to PHI2 gap | at least 0 ns | 0.28 | ff_2v00_85C |
+| comparator decisions at +-1 mV | 0 errors | 0 | every corner |
+| select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C |
+| select switch off-current | 10 nA | 0.22 | ff_2v00_85C |
+| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.3075 to 0.3076 | every corner |
+
+The model rows, the counter's bench and flow, and the extracted core are not built yet; they are
+listed in `signoff/pending`.
 
 ## Blocks
 
