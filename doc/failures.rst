@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. Figures are from schematic runs.
+Each note gives what failed, why, and what was changed. Figures are from schematic runs of the
+bench that each note names, made with `signoff sim` while designing.
 
 Input core
 ----------

@@ -122,14 +122,17 @@ def mirror_bank(prefix=""):
     return dev
 
 
+def port_lines(ports, rename):
+    lines = ["v {xschem version=3.4.5 file_version=1.2", HEADER, "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    for index, (kind, net) in enumerate(ports):
+        sym = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
+        lines.append(f"C {{{sym}}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={rename.get(net, net)}}}")
+    return lines, len(ports)
+
+
 def write(cell, ports, devices, rename=None):
     rename = rename or {}
-    lines = ["v {xschem version=3.4.5 file_version=1.2", HEADER, "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    label = 0
-    for index, (kind, net) in enumerate(ports):
-        label += 1
-        sym = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
-        lines.append(f"C {{{sym}}} -400 {index * 40} 0 0 {{name=p{label} lab={rename.get(net, net)}}}")
+    lines, label = port_lines(ports, rename)
     for index, (sym, attrs, pins, nets, note) in enumerate(devices):
         x, y = (index % 8) * 400, (index // 8) * 300
         lines.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}")
@@ -150,6 +153,7 @@ BANK_PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "VBN"), ("out", "VG"), ("out"
 CORE_PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "IBIAS"), ("io", "XS"), ("io", "XR"), ("io", "INT"),
               ("out", "VREF"), ("out", "VRST"), ("in", "DSNK"), ("in", "DSNKB"), ("in", "DSRC"), ("in", "DSRCB")]
 
+
 def symbol(cell, ports):
     height = 20 * len(ports) + 20
     lines = ["v {xschem version=3.4.5 file_version=1.2", HEADER, "}", "G {}",
@@ -169,12 +173,7 @@ def symbol(cell, ports):
 
 
 def wrapper(cell, ports, instances):
-    lines = ["v {xschem version=3.4.5 file_version=1.2", HEADER, "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    label = 0
-    for index, (kind, net) in enumerate(ports):
-        label += 1
-        pin = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
-        lines.append(f"C {{{pin}}} -400 {index * 40} 0 0 {{name=p{label} lab={net}}}")
+    lines, label = port_lines(ports, {})
     for index, (name, child, child_ports, rename, note) in enumerate(instances):
         x = 400 * index
         lines.append(f"C {{{child}.sym}} {x} 0 0 0 {{name={name}}}")
