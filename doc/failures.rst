@@ -93,6 +93,11 @@ Supply ripple at the fast corner, not yet mended
    points of the row. In the same runs INT rose to 1.83 V at ff and x = +5%, 140 mV past the
    0.3 V headroom of the output devices. The cause is not analysed yet, and the row stays pending.
 
+Integrator window at the fast corner, not yet mended
+   The channel bench prints the smallest headroom of INT against 0.3 V from either rail. At
+   ff_2v00_85C it is negative at every x (down to -200 mV at x = +5%), while it is 125 to 257 mV
+   at ss and tt. The density rows still pass at ff, but the window is not yet met there.
+
 Ripple runs stopped with a time step too small
    The first ripple bench tied TEST_ZERO and TEST_GAIN straight to a 0 V source, and all four runs
    stopped 3 us into the disturbed segment with "timestep too small" at that source's branch. The

@@ -33,25 +33,23 @@ The channel runs from 1.6 to 2.0 V and from 0 to 85 C. R0 is 20 kOhm, each branc
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with junction areas, and the
-estimated wire loads of `spice/woomet_channel.spice`), simulated in ngspice through
-`signoff sim` or `signoff run`. No block is drawn yet, so no figure comes from an extracted
-layout, and no real-number model exists yet.
+estimated wire loads of `spice/woomet_channel.spice`). No block is drawn yet, so no figure
+comes from an extracted layout, and no real-number model exists yet.
 
-Block rows were made by `signoff run signoff/woomet.toml` on 2026-12-22 (schematic, worst of
-the three corners unless a corner is named). The channel figures at 1024 cycles are printed by
-every CI run in its sign-off table (build/signoff/woomet/spec/table.md); the 256-cycle quick looks
-below were made with `signoff sim ... channel --at "x=... cycles=256"` (schematic), where
-quantization alone can reach 2.4 counts of 256.
+Every figure below was made by `signoff run signoff/woomet.toml` in a clean clone by `.ci/run` on
+2026-12-22, on the schematic. The worst of the three corners is given unless a corner is named.
+The sign-off table of every CI run is in build/signoff/woomet/spec/table.md.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| density against 8x/(1+x), quick look, x = +5% | 2 counts of 256 | 0.52 and 1.52 (two runs) | tt_1v80_27C |
-| density against 8x/(1+x), quick look, x = -5% | 2 counts of 256 | 0.79, 0.21, 1.79 | tt, ss, ff |
-| supply ripple count shift, 1024 cycles, `signoff sim ... ripple` | 2 counts of 256 | 0 and 0.5 (ss), 0.5 and 10.5 (ff, x = -5%: missed) | ss_1v60_0C, ff_2v00_85C |
+| density against 8x/(1+x), zero-corrected, 1024 cycles, x = -5%, 0, +5% | 2 counts of 256 | 0.04, 0.00, 1.27 | tt_1v80_27C |
+| the same | 2 counts of 256 | 0.29, 0.50, 1.02 | ss_1v60_0C |
+| the same | 2 counts of 256 | 1.04, 0.00, 0.52 | ff_2v00_85C |
+| supply ripple count shift, 1024 cycles, x = -5% and +5% | 2 counts of 256 | 0 and 0.5 (ss), 10.5 (missed) and 0.5 (ff) | ss_1v60_0C, ff_2v00_85C |
 | input-referred offset sigma, 30 samples | 0.5 % of x | 0.366 | tt_1v80_27C |
 | input-node movement, x = -5% to +5% | 0.5 mV | 0.0132 | ff_2v00_85C (schematic, not yet extracted) |
 | FVF phase margin, two-node return ratio | at least 55 deg | 60.8 | ss_1v60_0C (schematic, not yet extracted) |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.2 | tt_1v80_27C |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.23 | tt_1v80_27C |
 | Ir against Iref/8 (R8) | 0.3 % | 0.049 | ss_1v60_0C |
 | PMOS flip ratio (R9) | 0.15 % | 0.014 | ss_1v60_0C |
 | VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C |
@@ -64,8 +62,11 @@ quantization alone can reach 2.4 counts of 256.
 | select switch off-current | 10 nA | 0.22 | ff_2v00_85C |
 | gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.3075 to 0.3076 | every corner |
 
-The model rows, the counter's bench and flow, and the extracted core are not built yet; they are
-listed in `signoff/pending`.
+The supply ripple row is missed at ff_2v00_85C and x = -5% (first attempt, cause not analysed
+yet). The channel bench also prints the smallest headroom of INT, which is negative at ff
+(INT up to 200 mV above VDD - 0.3 V at x = +5%), so the integrator window at the fast corner is
+still open. The model rows, the counter's bench and flow, and the extracted core are not built
+yet. All of these are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -140,4 +141,9 @@ not met or not built, with the reason.
 
 ## Run time
 
-RUN_TIME
+A channel transient costs about 0.9 s of CPU a simulated cycle on one thread (reltol 1e-3 and a
+2 ns step limit, see doc/failures.rst), so one channel run of three segments of 1024 cycles takes
+about 45 CPU-minutes. The whole `.ci/run` took 73 minutes on 8 cores (4399 s, clean clone,
+2026-12-22), well over the 30-minute aim. The nine channel runs and four ripple runs dominate it,
+and `make test` starts sign-off with 1.5 times as many jobs as cores so that they share the cores
+instead of running in two waves.
