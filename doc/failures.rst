@@ -83,9 +83,10 @@ Wrong comparator decisions in long transients
 
 Start-up from the supply ramp
    The first channel runs released RST 6 us after the start of the supply ramp. INT still sat at
-   0 V at that moment, 0.79 V below VREF, because the bias bank charges the large gates of the IB
-   sinks from the 1 uA bench current. The first reset now lasts until 46 us, and every later reset
-   finds INT within about 10 mV of VREF.
+   0 V at that moment, 0.79 V below VREF. The likely cause, not yet shown by a start-up run of the
+   bias bank alone, is that the 1 uA bench current charges the large gates of the IB sinks. The
+   first reset now lasts until 46 us. In the CI run INT sat within 11 mV of VREF at the end of
+   every channel reset, and within 21 mV in the ripple runs.
 
 Supply ripple at the fast corner, not yet mended
    Under the 50 mV ripple and the 20 mV clock-edge steps, the count at ff_2v00_85C and x = -5%
