@@ -6,9 +6,8 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
-# Sign-off starts more simulations than there are cores. The nine channel runs and four ripple runs
-# would otherwise run in two waves of about 45 minutes each.
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 + 1 )))
+# The channel and ripple benches start their own segments in parallel, so sign-off takes one job a core.
+JOBS ?= $(shell nproc)
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -26,27 +25,28 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 # LOGIC
-rtl: build/rtl/window_counter.vvp build/rtl/window_counter_w256.vvp
+# The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
+# 260 (26 ripple periods) for the ripple segments and 64 for the supply current.
+BENCH_WINDOWS := 64 256 260
+rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build/rtl/window_counter_w256.vvp: rtl/window_counter.sv
+build/rtl/window_counter_w%.vvp: rtl/window_counter.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -P window_counter.WINDOW=256 -o $@ $<
+	iverilog -g2012 -P window_counter.WINDOW=$* -o $@ $<
 
 # QUICK LOOKS
 typ: all
-	signoff sim signoff/woomet.toml channel --corner $(TYPICAL) --out build/typ \
-		--at "x=-0.05,0,0.05 cycles=256"
-	@echo "quick look: 256 cycles a run, so quantization alone can reach 2.4 counts of 256"
+	signoff sim runs/typical.toml segment --corner $(TYPICAL) --out build/typ --at x=-0.05,0,0.05
 
 corners: all
 	signoff sim signoff/woomet.toml channel --out build/corners
 
 mismatch: all
-	signoff sim signoff/woomet.toml offset --samples 200 --out build/mismatch
+	signoff sim runs/mismatch.toml offset zero_procedure --samples 200 -j $(JOBS) --out build/mismatch
 
 # TESTS AND SIGN-OFF
 unit:

@@ -26,16 +26,17 @@ Findings on the plan
        VREF is a separate tap. VRST is a class-A nfet_01v8_lvt follower with a 3 uA sink rather
        than the planned push-pull node, because a push-pull follower has no headroom at 1.6 V. It
        takes +-1.5 uA with 21 to 25 mV of movement (``core_dc``, schematic).
-     - channel bench prints INT - VREF at the end of each reset (``int_start_mv``); row
-       ``vrst_hold`` of ``core_dc`` at every corner. Built.
+     - each channel segment prints INT - VREF at the release of reset; row ``vrst_hold`` of
+       ``core_dc`` at every corner. Built.
    * - R2
      - The zero pair's own res_high_po mismatch (about 0.13% of x, 2.6 counts of 256 at 1 sigma)
        enters every zero-corrected reading, and no corner run carries mismatch.
      - serious
      - TEST_ZERO = 1, TEST_GAIN = 1 selects the zero pair crossed, and the stored zero is the mean
        of the straight and crossed zero pair.
-     - crossed zero in every channel run (built); mismatch run of the zero procedure on core and
-       test_pairs not yet built.
+     - crossed zero in every channel run; rows ``zero_residue_*`` of the ``zero_procedure`` bench
+       (DC of core and test_pairs, 30 samples), whose extra figure ``pair_error`` shows the pair's
+       own mismatch and ``residue_test_zero`` what is left of it. Built.
    * - R3
      - A TEST change in mid-window averaged two modes (49 counts in the stored zero), and the counter
        ignored RST.
@@ -59,16 +60,17 @@ Findings on the plan
      - The offset budget left out IB mismatch through Vsg of M1, and 300 um2 followers give 0.48 mV.
      - serious
      - IB sinks cascoded and matched to 0.4%, followers 430 um2 in weak inversion, target 0.40%.
-     - row ``offset_sigma`` (30 samples, built); ``make mismatch`` at 200 samples (built, not
-       yet run).
+     - row ``offset_sigma`` (30 samples); ``make mismatch`` at 200 samples, recorded in the
+       README. Built.
    * - R7
      - The integrator window was checked with a nominal packet, and the DAC moved up to 0.115 T after
        sampling, so the claimed input range did not exist.
      - serious
      - DAC within 0.05 T of sampling, cascodes for 0.30 V, VREF = VDD/2 within 30 mV. The range is
        stated as about -9% to +11% of x at ss_1v60_0C.
-     - channel bench prints the smallest headroom of INT (``int_headroom_mv``); rows
-       ``evaluate_window`` and ``vref_tap``. The passive crossing run is not yet built.
+     - rows ``channel_headroom`` and ``ripple_headroom`` (smallest headroom of INT in every
+       segment), ``evaluate_window`` and ``vref_tap``; the passive crossing run behind
+       ``make crossings``, recorded in the README.
    * - R8
      - The IB/8 part of Ir did not share the drain voltage of the shunt copies.
      - minor
@@ -105,13 +107,14 @@ Findings on the plan
        an absolute offset is removed with up to 20% error.
      - minor
      - None. It is about 0.014% of x.
-     - mismatch run of R2, not yet built.
+     - extra figure ``light_shift`` of the ``zero_procedure`` bench (R0 = 24 kOhm at the
+       tester's conditions). Built.
    * - R15
      - Follower offset scales with 1/(1+x), so the zero correction leaves about 0.2 count (1 sigma)
        at x = -5%.
      - minor
      - None. Recorded for the datasheet.
-     - mismatch run of R2 at x = -5%, not yet built.
+     - rows ``zero_residue_cold_minus`` and ``zero_residue_hot_minus``. Built.
    * - R16
      - Off-state leakage of the wide select and reset switches at ff_2v00_85C was not worked.
      - open
@@ -135,10 +138,9 @@ Cases from the second review
        stored at test (1.8 V, 27 C). A flip ratio that moves by 0.15% between test and use moves
        the reading at x = 0 by up to 3.1 counts of 256.
      - serious
-     - None yet. The rule for the run: store the zero at 1.8 V and 27 C, apply it to readings at
-       the supply and temperature limits, same process and seed.
-     - not yet built, listed as ``stored_zero``. Until then the corner rows show a zero taken at
-       the corner.
+     - The density rows store the zero at 1.8 V and 27 C with the corner's process and apply it
+       to readings at the corner's supply and temperature (review C3).
+     - rows ``density_typ`` and ``density`` of the ``channel`` bench. Built.
    * - S2
      - The input-node row is meant for the extracted core, but its bench runs the schematic, which
        would miss 600 ohm of wiring between XS and the follower (0.6 mV over full scale).
@@ -155,3 +157,76 @@ Cases from the second review
        pair 0/1, zero pair crossed 1/1. The decode, the benches and the documents use this table.
      - ``test_pairs`` bench reads each mode by pin name; the channel bench selects the zero pair
        with TEST_ZERO = 1, TEST_GAIN = 0. Built.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - At ff_2v00_85C, reltol 1e-3 and a 2 ns step limit, 14 of 358 decisions went against
+       INT - VREF of +50 to +370 mV, and INT left the window. The loop forgave the errors in its
+       count.
+     - serious
+     - The cause is numerical: after long steps with trapezoidal ringing, Newton lands in the
+       opposite state of the latched StrongARM (doc/failures.rst). The channel benches run at
+       reltol 1e-4 with no step limit, and ngspice keeps trtol at 1 for the XSPICE devices.
+     - rows ``channel_decisions``, ``ripple_decisions`` and ``supply_decisions`` (wrong decisions
+       in every segment, at zero). The same count and INT range at reltol 2.5e-5, run once at each
+       corner outside CI and recorded in doc/failures.rst.
+   * - C2
+     - CI took 73 min on 8 cores, about 540 CPU-minutes.
+     - serious
+     - The density comes from five 256-cycle segments a corner, with the residue estimate.
+     - ``.ci/run`` prints the CPU time of the sign-off; README records it.
+   * - C3
+     - The density rows took a fresh zero at each corner.
+     - serious
+     - Zero stored at 1.8 V and 27 C on the same die, as S1.
+     - rows ``density_typ`` and ``density``. Built.
+   * - C4
+     - ``make typ`` ran 1024 cycles at two of its points.
+     - minor
+     - One segment of 256 cycles from reset at each x, in parallel, each x its own ``--at`` value.
+     - ``make typ``, time recorded in the README.
+   * - C5
+     - The schematics were written by Python generators as unwired lists of devices and labels.
+     - minor
+     - The .sch files are the sources, and the generators are gone. The netlists were compared
+       before and after and are equal. Redrawing each leaf with wires is still open.
+     - listed as ``schematics_drawn`` in signoff/pending.
+   * - C6
+     - The README's two commands both ran the tests.
+     - minor
+     - ``make typ`` and ``bash .ci/run``.
+     - README.
+   * - C7
+     - 23 segments of 1024 cycles at 0.8 to 0.9 s a cycle are over 300 CPU-minutes.
+     - serious
+     - Each segment's density is its count plus its integrator residue over the packet, measured
+       in the same run.
+     - tests of the estimator in tests/test_density.py; CPU time printed by ``.ci/run``.
+   * - C8
+     - Long runs passed signoff's default 30-minute limit on a loaded machine.
+     - serious
+     - Long benches set ``minutes``, and each ngspice process of a segment has its own limit.
+     - CI log.
+   * - C9
+     - With the stored zero, drift of the subtraction ratio reads as offset, and the budget had no
+       line for it.
+     - serious
+     - Budget line of 0.41 count, paid for by the residue estimate.
+     - density rows at x = 0 on the stored zero. Built.
+   * - C10
+     - Random offset drifts after the stored zero with gm/I, and no bench saw it.
+     - serious
+     - The zero procedure bench takes each sample's zero at 1.8 V and 27 C and reads at both
+       supply and temperature limits.
+     - rows ``zero_residue_*``. Built; three of the four miss (doc/failures.rst).

@@ -37,6 +37,24 @@ FVF phase margin fell once the select switches were loaded
    61 degrees at ss. This is above the limit of 55 but under the target of 65, and narrower select
    switches are the first remedy.
 
+Residue of the stored zero at the temperature limits, not yet mended
+   The zero procedure bench (30 samples in CI, 200 in ``make mismatch``, schematic, tt process)
+   stores the zero at 1.8 V and 27 C and reads at 1.6 V, 0 C and at 2.0 V, 85 C. Three of its four
+   rows miss the 3-sigma limit of 2 counts of 256 (200 samples: cold at x = -5% -2.83, hot at
+   x = 0 2.54, hot at x = -5% 2.65). Two causes were found:
+
+   - The whole random offset of the core, 7.2 counts sigma, drifts with temperature. The residue
+     is -9.4% of the stored zero at 85 C and +5.4% at 0 C (correlation 0.95), where the budget
+     assumed the drift only of the 5.3 counts from shunts, copies and flip.
+   - At x = -5% a gain error remains that no zero removes, 0.58 count sigma at 1.8 V and 27 C.
+     About 0.3 follows the stored zero (the 1/(1+x) scaling of review R15), and the rest
+     follows the threshold draws of the Ir sink and source units, which the budget carries only
+     as a fixed 0.3% line.
+
+   The means with mismatch switched off (-0.35, -0.16, +0.34, +0.61 counts) are the drift of the
+   nominal circuit. Closing the rows needs less offset (about 25% less sigma for the hot row at
+   x = 0, larger matched devices) and larger Ir units. This is the first recorded attempt.
+
 Sensor selection
 ----------------
 
@@ -67,8 +85,8 @@ Comparator offset from kickback on INM
 
 Wrong comparator decisions in long transients
    With a forced pattern of +-10 mV, and later +-100 mV, the comparator followed it only part of
-   the time in the kickback bench, while the comparator bench with fine steps was right. Three
-   causes were found, in the circuit and in the simulation:
+   the time in the kickback bench, while the comparator bench with fine steps was right. Two
+   causes in the circuit were mended first:
 
    - The retiming latch's input gate connected the held LAT straight to Q of the SR latch when PHI2
      rose, so the keeper could fight the SR latch. Q now drives the gate through a buffer, and the
@@ -76,10 +94,24 @@ Wrong comparator decisions in long transients
    - At the simulator's default reltol of 1e-3 the accepted Newton error near mid-supply is about
      1 mV, which seeds the StrongARM's regeneration. Every sign-off simulation runs at
      reltol = 1e-4.
-   - With time steps of 5 ns and more, Newton jumped to the other state of the regenerated latches
-     in one step (SR latch, retiming latch and StrongARM all flipped together in a run at tt). The
-     transient benches of the channel limit the step to 2 ns, which costs about 0.6 s of CPU a
-     simulated cycle.
+
+   The channel benches then ran at reltol = 1e-3 with a 2 ns step limit, and at ff_2v00_85C 14 of
+   358 decisions still went against INT - VREF of +50 to +370 mV. The waveforms of a run with
+   ngspice's trtol set back to 7 (``set xtrtol=7``) show how a decision is lost. The StrongARM
+   regenerates correctly 4 ns after the CLK rise and the SR latch takes the bit. Steps of 2.5 and
+   4.9 ns follow, with trapezoidal ringing of +-5 mV on OUTN, OUTP and Q. The next point, 16 ns
+   into PHI1, has the latched StrongARM and the SR latch in their opposite states. Both states are
+   solutions at a long step, so Newton lands in the wrong one. INT then runs past the window and
+   the loop makes it up in its count, which hides the error from the density rows.
+
+   The channel benches now run at the project's reltol of 1e-4 with no step limit, and ngspice
+   keeps the trtol of 1 that it sets for the XSPICE bridges and the counter. Every channel, ripple
+   and supply segment counts the cycles whose retimed bit disagrees with the sign of INT - VREF at
+   the CLK rise where it exceeds 10 mV, and that count is a row at every corner. At x = +5% over
+   256 cycles it was 0 at every corner. The same segments at reltol = 2.5e-5 gave the same code
+   (96 at every corner), densities within 0.003 count of 256 and INT headroom within 1 mV
+   (``benches/segment.spice``, schematic, run outside CI). The settings cost about 0.8 s of CPU a
+   simulated cycle.
 
 Start-up from the supply ramp
    The first channel runs released RST 6 us after the start of the supply ramp. INT still sat at
@@ -88,16 +120,12 @@ Start-up from the supply ramp
    first reset now lasts until 46 us. In the CI run INT sat within 11 mV of VREF at the end of
    every channel reset, and within 21 mV in the ripple runs.
 
-Supply ripple at the fast corner, not yet mended
-   Under the 50 mV ripple and the 20 mV clock-edge steps, the count at ff_2v00_85C and x = -5%
-   moved by 10.5 counts of 256 (clean -106.5, disturbed -96), against 0 to 0.5 at the other three
-   points of the row. In the same runs INT rose to 1.83 V at ff and x = +5%, 140 mV past the
-   0.3 V headroom of the output devices. The cause is not analysed yet, and the row stays pending.
-
-Integrator window at the fast corner, not yet mended
-   The channel bench prints the smallest headroom of INT against 0.3 V from either rail. At
-   ff_2v00_85C it is negative at every x (down to -200 mV at x = +5%), while it is 125 to 257 mV
-   at ss and tt. The density rows still pass at ff, but the window is not yet met there.
+Supply ripple and integrator window at the fast corner
+   The first ripple runs moved the count at ff_2v00_85C and x = -5% by 10.5 counts of 256, and INT
+   came up to 200 mV closer to VDD than the 0.3 V headroom. Both came from the wrong decisions
+   above. With the present settings and residue-corrected segments the same point moves by
+   0.09 count (clean -107.229, disturbed -107.140) with no wrong decision, and INT keeps at least
+   326 mV of headroom in every channel segment at ff (``signoff sim``, schematic).
 
 Ripple runs stopped with a time step too small
    The first ripple bench tied TEST_ZERO and TEST_GAIN straight to a 0 V source, and all four runs
@@ -107,12 +135,36 @@ Ripple runs stopped with a time step too small
 Run time-out under load
    The first whole sign-off run gave each channel run 60 minutes. With thirteen long runs shared
    over eight cores, none of the nine channel runs finished in that time, so no density was
-   measured. The channel and ripple runs now have 100 minutes.
+   measured. The density now comes from segments of 256 cycles plus their integrator residue,
+   each segment its own process, so a channel run is five segments of about 300 cycles.
+
+Run time of a channel segment
+   Three settings were tried against the 0.4 s of CPU a cycle that CI aims at, on 78-cycle
+   segments at tt_1v80_27C (0.87 s a cycle at the chosen settings):
+
+   - ``set xtrtol=7`` halved the time points (0.6 s a cycle), but 12 of 33 decisions were wrong.
+   - ``method=gear`` took 1.1 s a cycle.
+   - ``method=gear`` with ``xtrtol=7`` made 17 wrong decisions in 33 cycles.
+
+   A larger abstol (1e-11) changed nothing. Per cycle, about 150 of the 490 accepted points fall in
+   the 3 ns of the CLK rise (regeneration and the counter's event), 160 around PHI2 and 95 on the
+   CLK fall, where the delay line of the clock generator switches back. The target stays missed at
+   0.8 s a cycle.
+
+Window code read against half of VDD
+   The first segment runs at ff_2v00_85C read every CODE bit as 0, because the bench compared the
+   bridges' 0 and 1 V levels with half of VDD (1.0 V). The check of the code against the bits of
+   BIT stopped the ripple run. Codes are now read against 0.5 V.
+
+CLK rise missed while VDD droops
+   The edge finder compared each CLK sample with half of that sample's VDD. VDD droops by 0.5 mV on
+   the CLK edge, so a sample just under the level and the next just over a lower one were missed,
+   and a segment looked one cycle short. The finder now follows the sign of CLK - VDD/2.
 
 Window counter
 --------------
 
 Second transient in one ngspice process
    The Icarus side of d_cosim starts once a process, so a second ``tran`` after ``reset`` read a
-   code of 0 and no VALID. The channel bench runs its three modes in one transient, with a reset
-   between them.
+   code of 0 and no VALID. Each segment of the channel and ripple benches is now its own ngspice
+   process.

@@ -1,0 +1,165 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import zero_procedure as bench  # noqa: E402
+
+IR = 1.25e-6
+
+
+def currents(density, sink=IR, source=IR):
+    """Net currents into INT in sink and source mode for a given Idiff/Ir."""
+    idiff = density * 0.5 * (sink + source)
+    return idiff - sink, idiff + source
+
+
+def densities(zero=0.0, pair=0.0, **residues):
+    """Densities of every reading of one die, residues and zero given in counts of 256."""
+    sensors = {name: parameters.get("x", 0.0) for name, _, parameters in bench.READINGS}
+    values = {"straight": (zero + pair) / 256, "crossed": (zero - pair) / 256}
+    for name in sensors:
+        if name not in values:
+            values[name] = bench.density.law(sensors[name]) + (zero + residues.get(name, 0.0)) / 256
+    return values, sensors
+
+
+def log_lines(**changes):
+    values = {"sink_current": -1.15e-6, "source_current": 1.35e-6, "temperature": 85.0, "supply": 2.0,
+              "sensor_x": -0.05, "sensor_r0": 20e3, "test_zero_level": 0.0, "test_gain_level": 0.0,
+              "draw_flip": 2.0e-4}
+    values.update(changes)
+    lines = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000"]
+    lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
+    return lines
+
+
+# DENSITY FROM THE DAC BALANCE
+def test_balance_known_density():
+    assert bench.balance(*currents(0.08)) == pytest.approx(0.08, rel=1e-12)
+    assert bench.balance(*currents(bench.density.law(-0.05))) == pytest.approx(-0.4210526, rel=1e-6)
+
+
+def test_balance_with_unequal_halves_is_the_loop_density():
+    # Idiff = Isnk p - Isrc (1 - p) at the balance, with D = 2p - 1.
+    sink, source, idiff = 1.30e-6, 1.20e-6, 0.10e-6
+    density = bench.balance(idiff - sink, idiff + source)
+    share = 0.5 * (density + 1)
+    assert sink * share - source * (1 - share) == pytest.approx(idiff, rel=1e-12)
+
+
+def test_swapped_halves_fail():
+    sink, source = currents(0.08)
+    with pytest.raises(bench.BenchError):
+        bench.balance(source, sink)
+
+
+def test_halved_ir_fails():
+    with pytest.raises(bench.BenchError):
+        bench.balance(*currents(0.08, sink=0.2e-6, source=0.2e-6))
+
+
+# RESIDUES AFTER THE STORED ZERO
+def test_exact_residues():
+    values, sensors = densities(zero=2.0, pair=1.0, cold_zero=-0.5, cold_minus=0.25, hot_zero=1.5,
+                                hot_minus=-1.75, test_light=0.125)
+    figures = dict(bench.procedure_figures(values, sensors))
+    assert figures["zero"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["pair_error"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["residue_cold_zero"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["residue_cold_minus"] == pytest.approx(0.25, abs=1e-9)
+    assert figures["residue_hot_zero"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["residue_hot_minus"] == pytest.approx(-1.75, abs=1e-9)
+    assert figures["residue_test_zero"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["light_shift"] == pytest.approx(0.125, abs=1e-9)
+
+
+def test_sign_of_the_law():
+    # A reading of +x where -x was applied is off by the whole swing.
+    values, sensors = densities()
+    values["hot_minus"] = bench.density.law(0.05)
+    figures = dict(bench.procedure_figures(values, sensors))
+    assert figures["residue_hot_minus"] == pytest.approx(256 * (bench.density.law(0.05) - bench.density.law(-0.05)))
+    assert figures["residue_hot_minus"] > 200
+
+
+def test_factor_of_two_is_seen():
+    values, sensors = densities()
+    values["cold_minus"] = 2 * bench.density.law(-0.05)
+    figures = dict(bench.procedure_figures(values, sensors))
+    assert figures["residue_cold_minus"] == pytest.approx(-107.79, abs=0.01)
+
+
+def test_worst_in_both_orders():
+    assert bench.worst([0.5, -1.5]) == bench.worst([-1.5, 0.5]) == -1.5
+    assert bench.worst([1.5, -0.5]) == bench.worst([-0.5, 1.5]) == 1.5
+    first = dict(bench.procedure_figures(*densities(cold_zero=0.9, hot_minus=-1.0)))
+    second = dict(bench.procedure_figures(*densities(cold_zero=-1.0, hot_minus=0.9)))
+    assert first["residue_worst"] == pytest.approx(-1.0)
+    assert second["residue_worst"] == pytest.approx(-1.0)
+
+
+def test_missing_reading_fails():
+    values, sensors = densities()
+    del values["crossed"]
+    with pytest.raises(bench.BenchError):
+        bench.procedure_figures(values, sensors)
+
+
+# LOGS AND CONDITIONS
+def test_log_is_read():
+    values = bench.read_log(log_lines())
+    assert values["source_current"] == 1.35e-6
+    assert values["draw_flip"] == 2.0e-4
+
+
+@pytest.mark.parametrize("lines", [
+    log_lines(source_current=None),
+    log_lines(source_current="1.35e-6x"),
+    log_lines(sink_current="nan"),
+    log_lines(draw_flip=None),
+    log_lines() + ["Error: no such device or model name m.xcore.xbuffer.xm1s"],
+    log_lines() + ["sink_current = -1.15e-6"],
+])
+def test_bad_log_fails(lines):
+    with pytest.raises(bench.BenchError):
+        bench.read_log(lines)
+
+
+def test_conditions_are_checked():
+    values = bench.read_log(log_lines())
+    bench.check_conditions(values, bench.HOT, {"x": -0.05})
+    for conditions, parameters in ((bench.COLD, {"x": -0.05}), ((2.0, 27.0), {"x": -0.05}),
+                                   (bench.HOT, {"x": 0.0}), (bench.HOT, {"x": -0.05, "test_zero": 1})):
+        with pytest.raises(bench.BenchError):
+            bench.check_conditions(values, conditions, parameters)
+
+
+def test_another_die_fails():
+    same = {"straight": {"draw_flip": 2.0e-4}, "hot_zero": {"draw_flip": 2.0e-4}}
+    bench.check_same_die(same)
+    with pytest.raises(bench.BenchError):
+        bench.check_same_die({"straight": {"draw_flip": 2.0e-4}, "hot_zero": {"draw_flip": 2.1e-4}})
+
+
+# DECKS
+def test_deck_takes_cells_from_signoff(tmp_path, monkeypatch):
+    (tmp_path / "core.spice").write_text(
+        ".subckt core a b\nxb a b input_buffer\n.ends\n.subckt input_buffer a b\nr1 a b 1k\n.ends\n")
+    template = tmp_path / "template.spice"
+    template.write_text('Title\n.include "$ROOT/core.spice"\n.param x=0\nr2 a 0 {x}\n.end\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in bench.CELLS))
+    monkeypatch.setattr(bench.decks, "ROOT", str(tmp_path))
+    monkeypatch.setattr(bench, "TEMPLATE", str(template))
+
+    lines = bench.deck_text("header.spice", str(netlist), bench.COLD, {"x": -0.05}).splitlines()
+    assert lines[:3] == ["Title", '.include "header.spice"', f'.include "{netlist}"']
+    assert ".subckt core a b" in lines and "r1 a b 1k" not in lines
+    assert lines.index(".param x=-0.05") > lines.index(".param x=0")
+    assert ".param vdd=1.6" in lines and ".temp 0.0" in lines and lines[-1] == ".end"
+
+    netlist.write_text(".subckt input_buffer a b\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.deck_text("header.spice", str(netlist), bench.COLD, {"x": -0.05})
