@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl typ corners mismatch unit test core tester model
+.PHONY: all netlist rtl typ corners mismatch crossings unit test core tester model
 all: netlist rtl
 
 # NETLISTS
@@ -47,6 +47,19 @@ corners: all
 
 mismatch: all
 	signoff sim runs/mismatch.toml offset zero_procedure --samples 200 -j $(JOBS) --out build/mismatch
+
+# CROSSINGS
+# Made once outside CI, before the corners are closed.
+CROSSINGS := ss_2v00_0C ff_1v60_85C ss_1v60_0C_rlow_clow ff_2v00_85C_rhigh_chigh ss_1v60_0C_rhigh_clow
+BLOCK_BENCHES := core_dc input_node fvf_loop offset kickback clock comparator test_pairs
+
+crossings: all
+	@for corner in $(CROSSINGS); do \
+		signoff sim runs/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) \
+			--out build/crossings/blocks/$$corner || exit 1; \
+		signoff sim runs/crossings.toml segment --corner $$corner --at x=-0.05,0.05 \
+			--out build/crossings/segment/$$corner || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 unit:
