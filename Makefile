@@ -2,6 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
@@ -12,8 +13,8 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl typ corners mismatch crossings unit test core tester model
-all: netlist rtl
+.PHONY: all netlist rtl layout typ corners mismatch crossings unit test core tester model
+all: netlist rtl layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -37,6 +38,18 @@ build/rtl/window_counter.vvp: rtl/window_counter.sv
 build/rtl/window_counter_w%.vvp: rtl/window_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P window_counter.WINDOW=$* -o $@ $<
+
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@test -s $@
+
+core: netlist layout
+	signoff run signoff/core.toml --only drc,lvs
+	signoff extract signoff/core.toml core
+	signoff sim runs/core_rc.toml input_node fvf_loop -j $(JOBS) --out build/core
 
 # QUICK LOOKS
 typ: all
@@ -70,5 +83,5 @@ test: all unit
 		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-core tester model:
+tester model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -37,8 +37,10 @@ def segment_deck(header, netlist, parameters, vdd=None, temp=None):
 
 
 def run_segment(folder, deck, minutes):
-    decks.run_ngspice(folder, "segment.spice", deck, minutes)
-    return density.read_segment(folder)
+    _, cpu = decks.run_ngspice(folder, "segment.spice", deck, minutes)
+    segment = density.read_segment(folder)
+    segment["cpu_seconds"] = cpu
+    return segment
 
 
 def procedure(corner_vdd, corner_temp):

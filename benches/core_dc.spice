@@ -32,10 +32,28 @@ vdsrcb dsrcb 0 {vdd}
 
 xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
 
+* FLIP PAIR PROBE
+* The devices of the drawn core are renumbered in its extracted netlist, so the currents of the
+* flip pair come from two copies of its device held at the pair's own gate and drain voltages.
+* They have their own supply, so that idd stays that of the core.
+eflip_supply flip_supply 0 vdd 0 1
+eflip_gate flip_gate 0 xcore.xbuffer.fd 0 1
+eflip_in flip_in 0 xcore.xbuffer.pf1 0 1
+eflip_out flip_out 0 xcore.xbuffer.pf2 0 1
+vflip_in flip_in flip_in_drain 0
+vflip_out flip_out flip_out_drain 0
+xflip_in flip_in_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=14 W=120 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+xflip_out flip_out_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=14 W=120 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+
 .control
 set num_threads=1
-save i(vsupply) i(vref_current) i(eint) v(vref) v(vrst) v(vdd)
-+ @m.xcore.xbuffer.xmf1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xbuffer.xmf2.msky130_fd_pr__pfet_01v8[id]
+save i(vsupply) i(vref_current) i(eint) v(vref) v(vrst) v(vdd) i(vflip_in) i(vflip_out)
 
 * BOTH HALVES ON THEIR DUMPS
 op
@@ -48,9 +66,9 @@ set idle = $&value
 let value = v(vrst)
 set vrst_idle = $&value
 let idd = -i(vsupply)*1e6
-let flip_error = 100*abs(@m.xcore.xbuffer.xmf2.msky130_fd_pr__pfet_01v8[id]/@m.xcore.xbuffer.xmf1.msky130_fd_pr__pfet_01v8[id] - 1)
-let vref_offset = 1e3*abs(v(vref) - $supply/2)
+let flip_error = 100*abs(i(vflip_out)/i(vflip_in) - 1)
 echo "flip_error = $&flip_error"
+let vref_offset = 1e3*abs(v(vref) - $supply/2)
 let vrst_offset = 1e3*(v(vrst) - v(vref))
 echo "vref_offset = $&vref_offset"
 echo "vrst_offset = $&vrst_offset"

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -69,22 +70,35 @@ def inline(path, skip, replace=None, seen=None):
 
 
 def run_ngspice(folder, name, text, minutes):
-    """Runs one deck in its own folder and returns the lines of its log."""
+    """Runs one deck in its own folder. Returns the lines of its log and the CPU seconds of the
+    ngspice process, which wait4 gives for this child alone while others run beside it."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    process = subprocess.Popen(["ngspice", "-b", "-o", "run.log", name], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(60 * minutes, stop)
+    timer.start()
     try:
-        result = subprocess.run(["ngspice", "-b", "-o", "run.log", name], cwd=folder,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                                stderr=subprocess.DEVNULL, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
         raise DeckError(f"{folder}: ngspice ran past {minutes} minutes")
-    if result.returncode:
-        raise DeckError(f"{folder}: ngspice exited with {result.returncode}")
+    if process.returncode:
+        raise DeckError(f"{folder}: ngspice exited with {process.returncode}")
     try:
         with open(os.path.join(folder, "run.log")) as handle:
-            return handle.read().splitlines()
+            lines = handle.read().splitlines()
     except OSError as error:
         raise DeckError(f"{folder}: {error}")
+    return lines, usage.ru_utime + usage.ru_stime

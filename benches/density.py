@@ -186,6 +186,7 @@ def segment_figures(conditions, levels, samples):
         "supply": conditions["supply"],
         "temperature": conditions["temperature"],
         "idd": conditions.get("idd"),
+        "release_us": 1e6 * release,
     }
 
 
@@ -209,11 +210,15 @@ def check_conditions(segment, vdd, temp):
 
 
 def segment_summary(name, segment):
+    cost = ""
+    if "cpu_seconds" in segment:
+        simulated = segment["release_us"] + segment["cycles"]
+        cost = f", {segment['cpu_seconds']:.0f} s of CPU ({segment['cpu_seconds'] / simulated:.2f} s a cycle)"
     return (f"segment {name}: x {segment['x']:+.3f}, {segment['supply']:.4f} V, {segment['temperature']:.1f} C, "
             f"code {segment['code']}, density {256 * segment['density']:.3f} of 256, "
             f"packet {1000 * segment['packet']:.1f} mV, wrong decisions {segment['errors']}, "
             f"headroom {segment['headroom_low_mv']:.0f} and {segment['headroom_high_mv']:.0f} mV, "
-            f"INT - VREF at release {segment['start_offset_mv']:.1f} mV")
+            f"INT - VREF at release {segment['start_offset_mv']:.1f} mV{cost}")
 
 
 # FIGURES OF A PROCEDURE

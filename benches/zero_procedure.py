@@ -35,7 +35,8 @@ READINGS = [
 ]
 DEFAULTS = {"x": 0.0, "r0": 20e3, "test_zero": 0, "test_gain": 0}
 JUDGED = ("cold_zero", "cold_minus", "hot_zero", "hot_minus")
-CELLS = ("input_buffer", "mirror_bank", "test_pairs")
+# The input core comes from signoff drawn, as one cell, or as its two schematic leaves.
+CELLS = (("core", "test_pairs"), ("input_buffer", "mirror_bank", "test_pairs"))
 
 LOG_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 LOG_FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
@@ -58,10 +59,9 @@ def deck_text(header, netlist, conditions, parameters):
     the header and the template's defaults, because ngspice keeps the last of each."""
     cells = decks.cells_of(netlist)
 
-    # A cell missing from signoff's netlist would fall back to its schematic and hide its layout.
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise BenchError(f"signoff's netlist lacks {', '.join(missing)}")
+    # A cell missing from signoff's netlist would fall back to the deck's copy and hide its layout.
+    if not any(all(cell in cells for cell in choice) for choice in CELLS):
+        raise BenchError(f"signoff's netlist holds {', '.join(sorted(cells))}, not the core and test_pairs")
 
     body = decks.inline(TEMPLATE, cells)
     vdd, temp = conditions
@@ -75,7 +75,8 @@ def deck_text(header, netlist, conditions, parameters):
 
 
 def run_deck(folder, text):
-    return decks.run_ngspice(folder, "reading.spice", text, 10)
+    lines, _ = decks.run_ngspice(folder, "reading.spice", text, 10)
+    return lines
 
 
 # LOG OF A READING

@@ -57,19 +57,16 @@ let test_gain_level = v(test_gain)
 print sink_current temperature supply sensor_x sensor_r0 test_zero_level test_gain_level
 
 * MISMATCH DRAWS OF THIS DIE
-* Threshold shifts of matched transistors and body resistance of one unit in each zero string.
-* None depends on supply or temperature, so every deck of one sample must print the same.
-let draw_follower_sense = @m.xcore.xbuffer.xm1s.msky130_fd_pr__pfet_01v8[delvto]
-let draw_follower_reference = @m.xcore.xbuffer.xm1r.msky130_fd_pr__pfet_01v8[delvto]
-let draw_bias_sense = @m.xcore.xbuffer.xmbs.msky130_fd_pr__nfet_01v8[delvto]
-let draw_shunt_reference = @m.xcore.xbuffer.xm2r.msky130_fd_pr__nfet_01v8[delvto]
-let draw_flip = @m.xcore.xbuffer.xmf2.msky130_fd_pr__pfet_01v8[delvto]
-let draw_ir_sink = @m.xcore.xbank.xmis1.msky130_fd_pr__nfet_01v8[delvto]
-let draw_ir_source = @m.xcore.xbank.xmi2.msky130_fd_pr__pfet_01v8[delvto]
+* Threshold shifts of the select switches and body resistance of units in each string. None
+* depends on supply or temperature, so every deck of one sample must print the same. They come from
+* test_pairs because the devices of the drawn core are renumbered in its extracted netlist.
+let draw_select_sense = @m.xpairs.xmsense.msky130_fd_pr__pfet_01v8_hvt[delvto]
+let draw_select_reference = @m.xpairs.xmref.msky130_fd_pr__pfet_01v8_hvt[delvto]
 let draw_zero_a = @r.xpairs.xrza1.rbody[resistance]
 let draw_zero_b = @r.xpairs.xrzb25.rbody[resistance]
-print draw_follower_sense draw_follower_reference draw_bias_sense draw_shunt_reference draw_flip
-print draw_ir_sink draw_ir_source draw_zero_a draw_zero_b
+let draw_gain_sense = @r.xpairs.xrgs13.rbody[resistance]
+let draw_gain_reference = @r.xpairs.xrgr13.rbody[resistance]
+print draw_select_sense draw_select_reference draw_zero_a draw_zero_b draw_gain_sense draw_gain_reference
 
 * SOURCING
 alter vdsnk dc=0

@@ -146,20 +146,38 @@ def test_another_die_fails():
 # DECKS
 def test_deck_takes_cells_from_signoff(tmp_path, monkeypatch):
     (tmp_path / "core.spice").write_text(
-        ".subckt core a b\nxb a b input_buffer\n.ends\n.subckt input_buffer a b\nr1 a b 1k\n.ends\n")
+        ".subckt core a b\nr1 a b 1k\n.ends\n.subckt input_buffer a b\nr3 a b 1k\n.ends\n")
     template = tmp_path / "template.spice"
     template.write_text('Title\n.include "$ROOT/core.spice"\n.param x=0\nr2 a 0 {x}\n.end\n')
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in bench.CELLS))
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in bench.CELLS[0]))
     monkeypatch.setattr(bench.decks, "ROOT", str(tmp_path))
     monkeypatch.setattr(bench, "TEMPLATE", str(template))
 
     lines = bench.deck_text("header.spice", str(netlist), bench.COLD, {"x": -0.05}).splitlines()
     assert lines[:3] == ["Title", '.include "header.spice"', f'.include "{netlist}"']
-    assert ".subckt core a b" in lines and "r1 a b 1k" not in lines
+    assert ".subckt core a b" not in lines and "r1 a b 1k" not in lines
+    assert ".subckt input_buffer a b" in lines
     assert lines.index(".param x=-0.05") > lines.index(".param x=0")
     assert ".param vdd=1.6" in lines and ".temp 0.0" in lines and lines[-1] == ".end"
 
-    netlist.write_text(".subckt input_buffer a b\n.ends\n")
+    netlist.write_text(".subckt core a b\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.deck_text("header.spice", str(netlist), bench.COLD, {"x": -0.05})
+
+
+def test_deck_takes_the_core_drawn_or_as_leaves(tmp_path, monkeypatch):
+    template = tmp_path / "template.spice"
+    template.write_text("Title\n.param x=0\nr2 a 0 1k\n.end\n")
+    monkeypatch.setattr(bench, "TEMPLATE", str(template))
+    netlist = tmp_path / "cells.spice"
+    for cells, accepted in ((("input_buffer", "mirror_bank", "test_pairs"), True),
+                            (("core", "test_pairs"), True),
+                            (("input_buffer", "test_pairs"), False),
+                            (("core",), False)):
+        netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+        if accepted:
+            bench.deck_text("header.spice", str(netlist), bench.HOT, {})
+        else:
+            with pytest.raises(bench.BenchError):
+                bench.deck_text("header.spice", str(netlist), bench.HOT, {})
