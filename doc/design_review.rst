@@ -85,8 +85,9 @@ Findings on the plan
      - Rin = 40 ohm needs a loop gain near 500, not 1500.
      - minor
      - Corrected.
-     - rows ``input_node`` and ``fvf_phase_margin``, on the schematic (built); on the extracted core,
-       not yet built.
+     - rows ``input_node`` and ``fvf_phase_margin`` of signoff/woomet.toml on the schematic, and
+       ``fvf_phase_margin`` and ``input_node_extracted`` of signoff/core.toml on the extracted
+       core. Built.
    * - R11
      - The FVF bias was counted on top of the excitation that carries it.
      - minor
@@ -145,9 +146,11 @@ Cases from the second review
      - The input-node row is meant for the extracted core, but its bench runs the schematic, which
        would miss 600 ohm of wiring between XS and the follower (0.6 mV over full scale).
      - serious
-     - The input_node bench must simulate the freshly extracted core with wire resistance ("rc"),
-       and fail when that netlist is missing.
-     - not yet built (no core layout); the row stays pending.
+     - XS and XR run on wide metal from the pins to the follower sources. The input_node bench
+       simulates the drawn core, and fails when its netlist is missing.
+     - row ``input_node_extracted`` of signoff/core.toml (capacitance extraction, every corner);
+       with wire resistance in ``make core``, recorded in the README and listed as
+       ``input_node_rc``.
    * - S3
      - The TEST codes were written as bit pairs (01, 10) that can be read in either pin order. A
        tester programmed by pin name would average the gain pair with the crossed zero pair and store

@@ -55,6 +55,27 @@ Residue of the stored zero at the temperature limits, not yet mended
    nominal circuit. Closing the rows needs less offset (about 25% less sigma for the hot row at
    x = 0, larger matched devices) and larger Ir units. This is the first recorded attempt.
 
+Bit-dependent charge on the extracted core
+   With the drawn core (capacitance extracted) in the kickback bench, the bit-dependent charge into
+   INT read 4.76 fC a cycle at tt_1v80_27C, against 0.45 fC on the schematic and a limit of
+   1.0 fC. Taking the wiring capacitance of ISNK and ISRC out of the extracted netlist changed
+   nothing (5.1 fC). Taking out every capacitor between the four steering controls and nets other
+   than VDD and VSS brought it back to 0.46 fC. The controls ran beside bias lines, and each toggle
+   kicked the Ir source bias VBP (11.2 fF), the sink gate VGN (3.9 fF), IBIAS (3.4 fF) and the
+   flip gate FD (2.9 fF). The controls now leave their rows to the right on metal3 risers of
+   their own, and the INT trunk runs outermost beside VSS, with a rail shield track above INT in
+   each row. No control now couples more than 0.05 fF to a net other than VDD, VSS and the other
+   controls, and the charge reads 0.33, 0.52 and 0.51 fC at tt, ss and ff (kickback on the
+   extracted core, ``signoff sim``).
+
+Channel on the extracted core is slow
+   The extracted core holds 252 transistors (its matched units and 45 dummies) and 184 resistor
+   segments, where the schematic has 55 instances. A supply segment on it took 2.1 s of CPU a
+   simulated cycle against 0.8 s on the schematic, with the same number of time points. Most of
+   it is device evaluation (156 of 235 s). At that cost the channel and ripple segments alone come
+   to about 250 CPU-minutes, over the budget of a CI run, so signoff/woomet.toml still simulates
+   the core's schematic and the drawn core is judged in signoff/core.toml.
+
 Sensor selection
 ----------------
 

@@ -225,7 +225,12 @@ foreach {name unit segments first last} $res_chains {
 # Wide wires: the input nodes carry the sensor currents and set the input resistance.
 set ::wide {XS 2.0 XR 2.0 VDD 0.8 VSS 0.8}
 set ::trunk_width {XS 3.0 XR 3.0 VDD 2.0 VSS 2.0}
-set ports {VDD VSS IBIAS XS XR INT VREF VRST DSNK DSNKB DSRC DSRCB}
+set ports {VDD VSS IBIAS XS XR INT VREF VRST}
+
+# Steering controls leave their rows to the right and rise to their own pins, away from
+# every bias and signal wire, because each of their edges kicks charge into what they pass.
+set ::steering {DSNK DSNKB DSRC DSRCB}
+set ::steering_exits {}
 
 proc track_width {net} {
     if {[dict exists $::wide $net]} {return [dict get $::wide $net]}
@@ -269,6 +274,11 @@ proc draw_row {x0 y0 groups rail} {
                 }
             }
         }
+    }
+    # INT runs between the rail and a rail shield track, away from the bias tracks
+    if {"INT" in $nets} {
+        set rest [lsearch -all -inline -not -regexp $nets {^(INT|VDD|VSS)$}]
+        set nets [concat [lsearch -all -inline -regexp $nets {^(VDD|VSS)$}] INT SHIELD $rest]
     }
     set y [expr {$y0 + 0.3}]
     foreach net $nets {
@@ -359,10 +369,12 @@ proc draw_row {x0 y0 groups rail} {
     }
 
     # tracks
+    if {"INT" in $nets} {set reach(SHIELD) $reach(INT)}
     foreach net $nets {
         lassign $reach($net) lo hi
         set width [track_width $net]
         set ty $track($net)
+        if {$net eq "SHIELD"} {set net $rail}
         request $net $ty [expr {$lo - 0.2}] [expr {$hi + 0.2}] $width
     }
 
@@ -377,6 +389,7 @@ proc draw_row {x0 y0 groups rail} {
     foreach net $gates {
         set strip($net) $y
         set far($net) $exit_x
+        set near($net) 1e9
         set y [expr {$y + 0.7}]
     }
     foreach pad $pads {
@@ -385,9 +398,17 @@ proc draw_row {x0 y0 groups rail} {
         rect metal2 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$sy + 0.13}]
         via1 $px $sy
         set far($net) [expr {max($far($net), $px)}]
+        set near($net) [expr {min($near($net), $px)}]
     }
     foreach net $gates {
         set sy $strip($net)
+        if {$net in $::steering} {
+            # steering strips run right, to the risers
+            rect metal1 [expr {$near($net) - 0.2}] [expr {$sy - 0.15}] [expr {$x + 0.2}] [expr {$sy + 0.15}]
+            via1 $x $sy
+            lappend ::steering_exits [list $net $x $sy]
+            continue
+        }
         rect metal1 [expr {$exit_x - 0.2}] [expr {$sy - 0.15}] [expr {$far($net) + 0.2}] [expr {$sy + 0.15}]
         via1 $exit_x $sy
         request $net $sy [expr {$exit_x - 0.13}] [expr {$exit_x + 0.13}] 0.4
@@ -459,13 +480,15 @@ proc draw_block {y0 rows type} {
     }
     via1 $left [expr {$y0 + 1.0}]
     request $rail [expr {$y0 + 1.0}] [expr {$left - 0.13}] [expr {$left + 0.13}] 0.4
+    lappend ::block_edges [list $y0 $top $right]
     return [expr {$top + 2.0}]
 }
 
 # PLACEMENT
 # Patterns are common-centroid: the units of every matched set share the centroid of their
 # array, and single units of a matched pair sit mirrored about it or at its middle. Rows end
-# in dummies.
+# in dummies. The steering switches end their rows, so that their strips pass no other gate
+# strip.
 proc repeat {count list} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {lappend out {*}$list}
@@ -499,7 +522,7 @@ set blocks [list \
     n [list \
         [list [list n1x6 [concat D $cascodes_6 D]] [list n1x4 [concat D $cascodes_4 D]]] \
         [list {nl1x4 {D MNFV MNFV MNFV MNFV MNFV MNFV MNRV MNFV MNFV MNFV MNFV MNFV MNFV D}} \
-            {n015x1 {D MSN1 MSN2 D}} {n20x2 {D MNKV D}}]] \
+            {n20x2 {D MNKV D}} {n015x1 {D MSN1 MSN2 D}}]] \
     p [list \
         {{p14x15 {D MF1 MF2 MF2 MF1 MF1 MF2 MF2 MF1 D}}} \
         {{p14x15 {D MF2 MF1 MF1 MF2 MF2 MF1 MF1 MF2 D}}} \
@@ -508,10 +531,40 @@ set blocks [list \
             {p015x2 {D MSP1 MSP2 D}}]]]
 
 set y 0.0
+set ::block_edges {}
 foreach {type rows} $blocks {
     set y [draw_block $y $rows $type]
 }
 set top [expr {$y + 2.0}]
+
+# STEERING ROUTES
+# One metal3 riser a control, right of every block it passes. The sink controls start in a
+# lower block, so their risers sit outermost and no exit crosses a riser of another pair.
+set lowest 1e9
+foreach exit $::steering_exits {
+    set lowest [expr {min($lowest, [lindex $exit 2])}]
+}
+set riser_x 0.0
+foreach edge $::block_edges {
+    lassign $edge bottom block_top right
+    if {$block_top > $lowest} {set riser_x [expr {max($riser_x, $right)}]}
+}
+set riser_x [expr {$riser_x + 2.0}]
+foreach net {DSRCB DSRC DSNK DSNKB} {
+    set riser($net) $riser_x
+    set riser_x [expr {$riser_x + 0.9}]
+}
+foreach exit $::steering_exits {
+    lassign $exit net ex ey
+    set rx $riser($net)
+    rect metal2 [expr {$ex - 0.13}] [expr {$ey - 0.2}] [expr {$rx + 0.2}] [expr {$ey + 0.2}]
+    via2 [expr {$rx - 0.15}] [expr {$ey - 0.15}] [expr {$rx + 0.15}] [expr {$ey + 0.15}]
+    rect metal3 [expr {$rx - 0.2}] [expr {$ey - 0.2}] [expr {$rx + 0.2}] $top
+    box values [grid [expr {$rx - 0.2}]]um [grid [expr {$top - 1.0}]]um \
+        [grid [expr {$rx + 0.2}]]um [grid $top]um
+    label $net FreeSans 0.4um 0 0 0 c metal3
+    port make
+}
 
 # TRUNKS
 # One metal3 trunk a net, left of the blocks. A net with a single wire and no port needs none.
@@ -519,13 +572,17 @@ set count [dict create]
 foreach request $::requests {
     dict incr count [lindex $request 0]
 }
+# The INT trunk goes outermost beside VSS, so that no other wire crosses it and VSS is its
+# only neighbour.
+set outer {VSS INT}
 set trunks {}
 foreach net $ports {
-    lappend trunks $net
+    if {$net ni $outer} {lappend trunks $net}
 }
 foreach net [lsort [dict keys $count]] {
-    if {$net ni $trunks && [dict get $count $net] > 1} {lappend trunks $net}
+    if {$net ni $trunks && $net ni $outer && [dict get $count $net] > 1} {lappend trunks $net}
 }
+lappend trunks {*}$outer
 set x 0.0
 foreach net $trunks {
     set width 0.4
