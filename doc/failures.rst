@@ -160,12 +160,15 @@ Run time-out under load
    each segment its own process, so a channel run is five segments of about 300 cycles.
 
 Run time of a channel segment
-   Three settings were tried against the 0.4 s of CPU a cycle that CI aims at, on 78-cycle
+   Four settings were tried against the 0.4 s of CPU a cycle that CI aims at, on 78-cycle
    segments at tt_1v80_27C (0.87 s a cycle at the chosen settings):
 
    - ``set xtrtol=7`` halved the time points (0.6 s a cycle), but 12 of 33 decisions were wrong.
    - ``method=gear`` took 1.1 s a cycle.
    - ``method=gear`` with ``xtrtol=7`` made 17 wrong decisions in 33 cycles.
+
+   - ``bypass=1`` took 0.72 s a cycle, but moved the density by 0.06 count and the INT headroom by
+     10 mV, where reltol = 2.5e-5 moves neither, so it was not taken.
 
    A larger abstol (1e-11) changed nothing. Per cycle, about 150 of the 490 accepted points fall in
    the 3 ns of the CLK rise (regeneration and the counter's event), 160 around PHI2 and 95 on the
