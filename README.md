@@ -9,7 +9,10 @@ the reference branch at 1:8, so the conversion law is a pure resistance ratio:
     D = (N1 - N0) / N = 8x / (1 + x),   x = dR / R0
 
 The channel runs from 1.6 to 2.0 V and from 0 to 85 C. R0 is 20 kOhm, each branch carries about
-10 uA, Ir is 1.25 uA and the clock is 1 MHz.
+10 uA, Ir is 1.25 uA and the clock is 1 MHz. The current-sensing input and the charge-balancing
+modulator follow the scheme of A Low-Voltage Low-Power CMOS Interface Circuit for Piezoresistive
+Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 2007), sections
+4.3 and 5.6.
 
 ```
  VDD ──┬────────────┐
@@ -32,41 +35,55 @@ The channel runs from 1.6 to 2.0 V and from 0 to 85 C. R0 is 20 kOhm, each branc
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas, and the
-estimated wire loads of `spice/woomet_channel.spice`). No block is drawn yet, so no figure
-comes from an extracted layout, and no real-number model exists yet.
+The figures below come from the `.ci/run` in a clean clone of commit fd62cab on 2026-12-23
+(`signoff run` on both configurations), except the two rows marked `make core`, which come from
+one run of that target on the same layout. Those of signoff/woomet.toml come from the schematic:
+xschem netlists with junction areas and the estimated wire loads of
+`spice/woomet_channel.spice`. Those of signoff/core.toml come from the drawn core with its
+capacitance extracted. No real-number model exists yet. The worst of the three corners is given
+unless a corner is named, and the table of every CI run is in build/signoff/NAME/spec/table.md.
 
-Every figure below was made by `signoff run signoff/woomet.toml` in a clean clone by `.ci/run` on
-2026-12-22, on the schematic. The worst of the three corners is given unless a corner is named.
-The sign-off table of every CI run is in build/signoff/woomet/spec/table.md.
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.58, 0.01, 0.25 | tt_1v80_27C | schematic |
+| the same | 2 counts of 256 | 0.39, 0.88, 1.15 | ss_1v60_0C | schematic |
+| the same | 2 counts of 256 | 1.30, 0.48, 0.15 | ff_2v00_85C | schematic |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | schematic |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 162.6 | ss_1v60_0C | schematic |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.15 and 0.01 (ss), 0.09 and 0.06 (ff) | ss_1v60_0C, ff_2v00_85C | schematic |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.366 | tt_1v80_27C | schematic |
+| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -1.51, -2.61 (missed), 2.33 (missed), 2.38 (missed) | tt_1v80_27C | schematic |
+| input-node movement, x = -5% to +5% | 0.5 mV | 0.0132 | ff_2v00_85C | schematic |
+| the same, core alone | 0.5 mV | 0.0130 | ff_2v00_85C | extracted (c) |
+| the same, core alone, `make core` | 0.5 mV | 0.0140 | ff_2v00_85C | extracted (rc) |
+| FVF phase margin, two-node return ratio | at least 55 deg | 60.8 | ss_1v60_0C | schematic |
+| the same, core alone | at least 55 deg | 61.5 | ss_1v60_0C | extracted (c) |
+| the same, core alone, `make core` | at least 55 deg | 61.5 | ss_1v60_0C | extracted (rc) |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.19 | tt_1v80_27C | schematic |
+| Ir against Iref/8 (R8) | 0.3 % | 0.049 | ss_1v60_0C | schematic |
+| PMOS flip ratio (R9) | 0.15 % | 0.013 | ss_1v60_0C | schematic |
+| VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | schematic |
+| VREF against VDD/2 (R7) | 30 mV | below 1e-9 | every corner | schematic |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.98 | ff_2v00_85C | schematic |
+| CLK rise to PHI2 rise (R7) | 40 ns | 31.9 | ss_1v60_0C | schematic |
+| PHI1 to PHI2 gap | at least 0 ns | 0.28 | ff_2v00_85C | schematic |
+| comparator decisions at +-1 mV | 0 errors | 0 | every corner | schematic |
+| select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C | schematic |
+| select switch off-current | 10 nA | 0.22 | ff_2v00_85C | schematic |
+| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.3075 to 0.3076 | every corner | schematic |
+| core area | | 96,152 um2 | | layout |
 
-| row | limit | figure | where |
-|---|---|---|---|
-| density against 8x/(1+x), zero-corrected, 1024 cycles, x = -5%, 0, +5% | 2 counts of 256 | 0.04, 0.00, 1.27 | tt_1v80_27C |
-| the same | 2 counts of 256 | 0.29, 0.50, 1.02 | ss_1v60_0C |
-| the same | 2 counts of 256 | 1.04, 0.00, 0.52 | ff_2v00_85C |
-| supply ripple count shift, 1024 cycles, x = -5% and +5% | 2 counts of 256 | 0 and 0.5 (ss), 10.5 (missed) and 0.5 (ff) | ss_1v60_0C, ff_2v00_85C |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.366 | tt_1v80_27C |
-| input-node movement, x = -5% to +5% | 0.5 mV | 0.0132 | ff_2v00_85C (schematic, not yet extracted) |
-| FVF phase margin, two-node return ratio | at least 55 deg | 60.8 | ss_1v60_0C (schematic, not yet extracted) |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.23 | tt_1v80_27C |
-| Ir against Iref/8 (R8) | 0.3 % | 0.049 | ss_1v60_0C |
-| PMOS flip ratio (R9) | 0.15 % | 0.014 | ss_1v60_0C |
-| VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C |
-| VREF against VDD/2 (R7) | 30 mV | below 1e-9 | every corner |
-| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.98 | ff_2v00_85C |
-| CLK rise to PHI2 rise (R7) | 40 ns | 31.9 | ss_1v60_0C |
-| PHI1 to PHI2 gap | at least 0 ns | 0.28 | ff_2v00_85C |
-| comparator decisions at +-1 mV | 0 errors | 0 | every corner |
-| select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C |
-| select switch off-current | 10 nA | 0.22 | ff_2v00_85C |
-| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.3075 to 0.3076 | every corner |
-
-The supply ripple row is missed at ff_2v00_85C and x = -5% (first attempt, cause not analysed
-yet). The channel bench also prints the smallest headroom of INT, which is negative at ff
-(INT up to 200 mV above VDD - 0.3 V at x = +5%), so the integrator window at the fast corner is
-still open. The model rows, the counter's bench and flow, and the extracted core are not built
+The density rows hold with a zero stored at the tester's 1.8 V and 27 C. Three rows of the zero
+procedure under mismatch miss, because the random offset of the core drifts with temperature
+(doc/failures.rst, first attempt). The model rows and the counter's bench and flow are not built
 yet. All of these are listed in `signoff/pending`.
+
+The drawn core also ran once in the channel, outside CI (`signoff sim` with the core's layout
+key in signoff/woomet.toml, extracted capacitance, 2026-12-23). The density rows read at most
+1.03, 1.71 and 1.86 counts of 256 at tt, ss and ff, with no wrong decision and at least 168 mV of
+INT headroom, and the bit-dependent charge read 0.33, 0.52 and 0.51 fC. A channel cycle then costs
+2.1 s of CPU instead of 0.8 s, so CI still runs the channel on the core's schematic
+(`core_in_channel` in `signoff/pending`).
 
 ## Blocks
 
@@ -74,16 +91,23 @@ yet. All of these are listed in `signoff/pending`.
 |---|---|---|
 | input_buffer | xschem/input_buffer.sch | two flipped voltage followers, shunt copies, PMOS flip, subtraction into INT |
 | mirror_bank | xschem/mirror_bank.sch | bias from IBIAS, VCM replica, cascode biases, VREF, VRST, Ir sink and source with steering |
-| core | xschem/core.sch | wrapper of input_buffer and mirror_bank |
+| core | xschem/core.sch, layout/core.tcl | wrapper of input_buffer and mirror_bank, and its common-centroid layout in Magic Tcl |
 | integrator | xschem/integrator.sch | 5 pF cap_mim_m3_1 and the reset switch to VRST |
 | comparator | xschem/comparator.sch | StrongARM, SR latch, retiming latch, DAC steering gates |
 | clock_gen | xschem/clock_gen.sch | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
 | test_pairs | xschem/test_pairs.sch | res_high_po zero and gain pairs, eight select switches, TEST decode |
 | woomet_channel | spice/woomet_channel.spice | the channel above the leaves, with wire loads and the counter |
-| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (256 in the benches) |
+| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 256 or 260 in the benches) |
 
-The schematics of the core, the modulator and the test pairs are written by `tools/gen_core.py`,
-`tools/gen_modulator.py` and `tools/gen_test_pairs.py`, which hold the sizes and their reasons.
+The .sch files are the sources of the schematics. The leaves are still placed as devices with net
+labels rather than drawn with wires (listed in `signoff/pending`).
+
+The core layout places every matched set common-centroid from single-finger units, with dummies at
+both ends of each array and a guard ring around each block. XS and XR run on wide metal from the
+pins to the follower sources. The script draws every device with the PDK's Magic generators and
+every wire itself, and `make layout` writes the GDS to build/layout.
+
+![core layout](doc/core_layout.png)
 
 ## Pins
 
@@ -114,36 +138,141 @@ The schematics of the core, the modulator and the test pairs are written by `too
    is this count minus the stored zero, expected 0.3077 of full scale.
 5. In use, with both TEST pins low, a reading is the count minus the stored zero.
 
-A change of a TEST pin outside reset restarts the window and withholds VALID for one window.
+The tester runs at 1.8 V and 27 C. A change of a TEST pin outside reset restarts the window and
+withholds VALID for one window.
+
+## How the channel is measured
+
+Each channel segment is its own ngspice process: a supply ramp, a reset of 46 us, then one counter
+window. The density of a segment is its count plus its integrator residue,
+D = (N1 - N0)/N + (V_end - V_start)/(N P), where V is INT 60 ns after a CLK rise and the packet P is
+half the difference between the mean INT step of a source cycle and of a sink cycle in the same
+run. This removes the quantization of a short window, so 256 cycles serve. The bench also checks the
+counter's code against the bits of BIT, counts the cycles whose retimed bit disagrees with the sign
+of INT - VREF at the CLK rise where it exceeds 10 mV, and takes the smallest headroom of INT
+against the 0.3 V that the cascoded sink and source need.
+
+The density rows run the production test: the zero pair straight and crossed at 1.8 V and 27 C
+with the corner's process, then the sensor at x = -5%, 0 and +5% at the corner's supply and
+temperature, each reading less that one stored zero (`benches/channel.py`, `benches/segment.spice`).
 
 ## Running it
 
-A fresh machine needs the PDK under `PDK_ROOT` and the tools named below. Two commands then
-set it up and test it:
+A fresh machine needs the PDK under `PDK_ROOT` and the tools named below. The main job and the tests
+are then:
 
 ```
-bash .ci/run        # installs the packages, then builds and tests everything (calls make test)
-make test           # builds netlists and RTL, runs the unit tests and signoff run on signoff/*.toml
+make typ            # the channel at typical, 256 cycles at x = -5%, 0 and +5%, against 8x/(1+x)
+bash .ci/run        # installs the packages, builds everything and runs make test
 ```
 
-`make typ` gives a quick look at typical: 256 cycles at x = -5%, 0 and +5%, printed against
-8x/(1+x). At 256 cycles quantization alone can reach 2.4 counts of 256, so it is no sign-off.
+`make typ` prints the residue-corrected density (`density`) and the raw count (`raw`) of each
+segment against the law, with no zero correction, and its wrong decisions and INT headroom.
 
-Other targets: `make corners` (the channel at every corner), `make mismatch` (the offset bench
-at 200 samples), `make unit` (tests of the density measurement). `make core`, `make tester` and
-`make model` are not built yet and say so.
+| target | what it does |
+|---|---|
+| `make test` | netlists, RTL and layout, the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make corners` | the channel on the production procedure at every corner |
+| `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples (`runs/mismatch.toml`) |
+| `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
+| `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
+| `make unit` | tests of the segment and zero-procedure measurements |
+
+`make tester` and `make model` are not built yet and say so.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
-as well as xschem, ngspice with d_cosim, Icarus Verilog and the SKY130 PDK. Sign-off runs
-`signoff run` on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed
+as well as xschem, ngspice with d_cosim, Icarus Verilog, Magic and the SKY130 PDK. Sign-off runs
+`signoff run` on each configuration in `signoff/`: `woomet.toml` (kind models, the channel and its
+blocks) and `core.toml` (kind analog, the drawn core). Only a last line of SIGNOFF PASS is signed
 off. Until every row is met, the last line is SIGNOFF OPEN, and `signoff/pending` lists what is
 not met or not built, with the reason.
 
+## Crossings of the ranges
+
+Before the corners count as closed, every block bench and one channel segment at x = -5% and +5%
+were run once at each crossing of the supply, temperature and passive ranges, outside CI, with
+`make crossings` (`runs/crossings.toml`, schematic, 2026-12-23). The passive crossing of review R7
+is ss_1v60_0C_rhigh_clow (res_high_po high, MIM low).
+
+| crossing | process | VDD | temperature | res_high_po | MIM |
+|---|---|---|---|---|---|
+| ss_2v00_0C | ss | 2.0 V | 0 C | high | high |
+| ff_1v60_85C | ff | 1.6 V | 85 C | low | low |
+| ss_1v60_0C_rlow_clow | ss | 1.6 V | 0 C | low | low |
+| ff_2v00_85C_rhigh_chigh | ff | 2.0 V | 85 C | high | high |
+| ss_1v60_0C_rhigh_clow | ss | 1.6 V | 0 C | high | low |
+
+| bench | figure | limit | ss_2v00_0C | ff_1v60_85C | ss_1v60_0C_rlow_clow | ff_2v00_85C_rhigh_chigh | ss_1v60_0C_rhigh_clow |
+|---|---|---|---|---|---|---|---|
+| core_dc | ir_error (R8) | 0.3 % | 0.036 | 0.027 | 0.071 | 0.021 | 0.049 |
+| core_dc | flip_error (R9) | 0.15 % | 0.0066 | 0.0114 | 0.0169 | 0.0031 | 0.0139 |
+| core_dc | vrst_move (R1) | 50 mV | 20.5 | 25.4 | 21.0 | 24.9 | 21.0 |
+| core_dc | vref_offset (R7) | 30 mV | below 1e-9 | below 1e-9 | below 1e-9 | below 1e-9 | below 1e-9 |
+| input_node | move | 0.5 mV | 0.0089 | 0.0159 | 0.0116 | 0.0117 | 0.0111 |
+| fvf_loop | phase_margin, worse loop | at least 55 deg | 60.4 | 62.3 | 61.6 | 60.8 | 60.8 |
+| kickback | charge (R5) | 1.0 fC | 0.447 | 0.871 | 0.374 | 0.448 | 0.265 |
+| clock | phi1_ns (R7) | 40 ns | 26.6 | 18.0 | 20.5 | 27.2 | 25.7 |
+| clock | gap_ns | at least 0 ns | 0.342 | 0.418 | 0.584 | 0.283 | 0.583 |
+| comparator | errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| test_pairs | ron | 20 ohm | 6.58 | 8.32 | 12.59 | 5.61 | 12.59 |
+| test_pairs | leak_na | 10 nA | 0.0010 | 0.220 | 0.0010 | 0.220 | 0.0010 |
+| test_pairs | gain_density | 0.3027 to 0.3127 | 0.30761 | 0.30755 | 0.30747 | 0.30761 | 0.30753 |
+
+The flip_error column was made with the earlier probe of core_dc, which read the currents of the
+flip devices themselves. The bench now copies the flip device at the pair's node voltages, because
+the extracted core renumbers its devices; at tt it reads 0.0095% where the earlier probe read
+0.0098%.
+
+One segment each, before zero correction (law -107.79 at x = -5% and +97.52 at x = +5%):
+
+| crossing | x | density of 256 | raw | packet | wrong decisions | INT headroom |
+|---|---|---|---|---|---|---|
+| ss_2v00_0C | -5% | -107.70 | -108 | 236.8 mV | 0 | 353 mV |
+| ss_2v00_0C | +5% | 96.96 | 96 | 236.6 mV | 0 | 358 mV |
+| ff_1v60_85C | -5% | -107.72 | -108 | 217.7 mV | 0 | 177 mV |
+| ff_1v60_85C | +5% | 96.44 | 96 | 217.7 mV | 0 | 185 mV |
+| ss_1v60_0C_rlow_clow | -5% | -108.07 | -108 | 217.1 mV | 0 | 181 mV |
+| ss_1v60_0C_rlow_clow | +5% | 96.21 | 96 | 216.9 mV | 0 | 187 mV |
+| ff_2v00_85C_rhigh_chigh | -5% | -107.52 | -108 | 236.9 mV | 0 | 352 mV |
+| ff_2v00_85C_rhigh_chigh | +5% | 97.08 | 96 | 236.7 mV | 0 | 357 mV |
+| ss_1v60_0C_rhigh_clow | -5% | -108.06 | -108 | 289.0 mV | 0 | 79 mV |
+| ss_1v60_0C_rhigh_clow | +5% | 96.32 | 96 | 288.8 mV | 0 | 87 mV |
+
+No block stops working and no row is missed at any crossing. At the R7 crossing the packet is
+289 mV and INT keeps 79 mV of headroom. Rerun at reltol 2.5e-5, that segment gave the same count
+and 74 mV. Before zero correction x = +5% reads 0.4 to 1.3 counts under the law at every
+crossing, while x = -5% is within 0.3, so a gain shortfall of about 0.3 to 0.6% is left for the
+density rows to absorb.
+
+## Mismatch
+
+`make mismatch` ran the offset bench and the zero procedure at 200 fixed-seed samples
+(`runs/mismatch.toml`, schematic, tt process, 2026-12-23). The zero procedure takes each sample's
+zero from the zero pair straight and crossed at 1.8 V and 27 C and reads the sensor at the supply
+and temperature limits. Offsets are in % of x, residues in counts of 256.
+
+| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst sample (seed) | limit |
+|---|---|---|---|---|---|---|
+| offset.x_offset | -0.080 | 0.358 | -1.153 | 0.993 | -1.150 (41) | sigma 0.5 |
+| residue, 1.6 V, 0 C, x = 0 | -0.375 | 0.405 | -1.589 | 0.840 | -1.466 (103) | within +-2 |
+| residue, 1.6 V, 0 C, x = -5% | -0.183 | 0.881 | -2.827 | 2.460 | -2.544 (102) | within +-2 |
+| residue, 2.0 V, 85 C, x = 0 | 0.379 | 0.719 | -1.777 | 2.536 | 2.307 (103) | within +-2 |
+| residue, 2.0 V, 85 C, x = -5% | 0.653 | 0.666 | -1.346 | 2.652 | 2.316 (196) | within +-2 |
+
+Three of the four residue rows miss (doc/failures.rst). The stored zero has a sigma of 7.2
+counts. The zero pair's own mismatch (1.6 counts sigma) is cancelled by the crossed reading to
+0.0065 count sigma (review R2). With 17% less sensor current at the tester's conditions the zero
+moves by 0.47 count sigma, and not in proportion to the offset (review R14). At x = -5% about
+0.3 count sigma follows the stored zero (review R15), beside about 0.5 from the Ir units.
+
 ## Run time
 
-A channel transient costs about 0.9 s of CPU a simulated cycle on one thread (reltol 1e-3 and a
-2 ns step limit, see doc/failures.rst), so one channel run of three segments of 1024 cycles takes
-about 45 CPU-minutes. The whole `.ci/run` took 73 minutes on 8 cores (4399 s, clean clone,
-2026-12-22), well over the 30-minute aim. The nine channel runs and four ripple runs dominate it,
-and `make test` starts sign-off with 1.5 times as many jobs as cores so that they share the cores
-instead of running in two waves.
+A channel segment from reset is about 302 simulated cycles. Alone on a core it costs about 0.8 s of
+CPU a cycle at tt_1v80_27C (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run,
+with 24 segments sharing 8 cores, the segments took 0.96 to 1.02 s a cycle at tt, 0.95 to 1.00 at
+ss and 0.93 to 0.98 at ff. The aim of 0.4 s a cycle is missed after four settings were tried, and is
+listed as `cycle_time`.
+
+The whole `.ci/run` in a clean clone took 16 minutes of wall time and 124 CPU-minutes on 8 cores
+(commit fd62cab, 2026-12-23), which `.ci/run` prints as its last line. On 2 cores that is about an
+hour. `make typ` took 4.7 minutes and 13.5 CPU-minutes, and `make core` 6.7 minutes and 25 CPU-minutes.
