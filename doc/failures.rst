@@ -51,8 +51,12 @@ Residue of the stored zero at the temperature limits, not yet mended
      follows the threshold draws of the Ir sink and source units, which the budget carries only
      as a fixed 0.3% line.
 
-   The means with mismatch switched off (-0.35, -0.16, +0.34, +0.61 counts) are the drift of the
-   nominal circuit. Closing the rows needs less offset (about 25% less sigma for the hot row at
+   A fit of the 200 residues to the threshold draws of one device in each matched pair shows where
+   the drift comes from. The flip pair adds about 2.6 counts sigma to the stored zero and the
+   reference shunt about 2.0, and both drift by about -12% at 85 C. The followers add 2.2 to
+   2.6 counts and drift by about -5%. The mirrors in strong inversion lose gm/I as they warm, so their
+   share of the offset shrinks, and the stored zero no longer fits. The means with mismatch switched
+   off (-0.35, -0.16, +0.34, +0.61 counts) are the drift of the nominal circuit. Closing the rows needs less offset (about 25% less sigma for the hot row at
    x = 0, larger matched devices) and larger Ir units. This is the first recorded attempt.
 
 Bit-dependent charge on the extracted core
