@@ -26,10 +26,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 # LOGIC
-# The benches count shorter windows than the product's 8192 cycles: 128 for the density segments
-# in CI, 130 (13 ripple periods) for the ripple segments, 64 for the supply current, and 256 for
-# make typ.
-BENCH_WINDOWS := 64 128 130 256
+# The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
+# 260 (26 ripple periods) for the ripple segments and 64 for the supply current.
+BENCH_WINDOWS := 64 256 260
 rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv
