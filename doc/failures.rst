@@ -72,13 +72,19 @@ Bit-dependent charge on the extracted core
    controls, and the charge reads 0.33, 0.52 and 0.51 fC at tt, ss and ff (kickback on the
    extracted core, ``signoff sim``).
 
-Channel on the extracted core is slow
+Channel on the extracted core, not yet in CI
    The extracted core holds 252 transistors (its matched units and 45 dummies) and 184 resistor
    segments, where the schematic has 55 instances. A supply segment on it took 2.1 s of CPU a
    simulated cycle against 0.8 s on the schematic, with the same number of time points. Most of
-   it is device evaluation (156 of 235 s). At that cost the channel and ripple segments alone come
-   to about 250 CPU-minutes, over the budget of a CI run, so signoff/woomet.toml still simulates
-   the core's schematic and the drawn core is judged in signoff/core.toml.
+   it is device evaluation (156 of 235 s).
+
+   One CI run had the core's layout key in signoff/woomet.toml and shortened the density and
+   ripple windows to 128 and 130 cycles to pay for it (clean clone, 2026-12-23). It took 33 minutes
+   and 244 CPU-minutes on 8 cores, and the density row missed at ff_2v00_85C, x = -5%, with
+   2.08 counts of 256. On the extracted core x = -5% reads about 0.5 count closer to zero than on
+   the schematic at every corner (-107.24 against -107.77 at tt, -106.57 against -107.25 at ff),
+   a gain shortfall of about 0.5% whose cause is not found yet. The change was reverted, and
+   signoff/woomet.toml simulates the core's schematic again.
 
 Sensor selection
 ----------------

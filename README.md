@@ -78,11 +78,11 @@ procedure under mismatch miss, because the random offset of the core drifts with
 (doc/failures.rst, first attempt). The model rows and the counter's bench and flow are not built
 yet. All of these are listed in `signoff/pending`.
 
-The drawn core also ran once in the channel, outside CI (`signoff sim` with the core's layout
-key in signoff/woomet.toml, extracted capacitance, 2026-12-23). The density rows read at most
-1.03, 1.71 and 1.86 counts of 256 at tt, ss and ff, with no wrong decision and at least 168 mV of
-INT headroom, and the bit-dependent charge read 0.33, 0.52 and 0.51 fC. A channel cycle then costs
-2.1 s of CPU instead of 0.8 s, so CI still runs the channel on the core's schematic
+The drawn core also ran in the channel once, in a CI run with the core's layout key in
+signoff/woomet.toml and 128-cycle windows (clean clone, 2026-12-23, extracted capacitance). It made
+no wrong decision, and the bit-dependent charge read 0.33, 0.52 and 0.51 fC at tt, ss and ff, but
+the density row missed at ff_2v00_85C with 2.08 counts of 256 at x = -5%, and a channel cycle cost
+2.1 s of CPU instead of 0.8 s. CI therefore still runs the channel on the core's schematic
 (`core_in_channel` in `signoff/pending`).
 
 ## Blocks
