@@ -83,7 +83,9 @@ Channel on the extracted core, not yet in CI
    and 244 CPU-minutes on 8 cores, and the density row missed at ff_2v00_85C, x = -5%, with
    2.08 counts of 256. On the extracted core x = -5% reads about 0.5 count closer to zero than on
    the schematic at every corner (-107.24 against -107.77 at tt, -106.57 against -107.25 at ff),
-   a gain shortfall of about 0.5% whose cause is not found yet. The change was reverted, and
+   a gain shortfall of about 0.5% whose cause is not found yet. The ff segment at x = -5% gave the
+   same density (-106.569) at reltol = 2.5e-5, so the miss is the circuit's and not the
+   simulator's. The change was reverted, and
    signoff/woomet.toml simulates the core's schematic again.
 
 Sensor selection
