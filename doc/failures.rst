@@ -83,11 +83,11 @@ Channel on the extracted core, not yet in CI
    and 244 CPU-minutes on 8 cores, and the density row missed at ff_2v00_85C, x = -5%, with
    2.08 counts of 256. On the extracted core x = -5% reads about 0.5 count closer to zero than on
    the schematic at every corner (-107.24 against -107.77 at tt, -106.57 against -107.25 at ff),
-   a gain shortfall of about 0.5% whose cause is not found yet. A suspect, not yet shown by a run,
-   is the 6 to 8 fF that INT still couples into the flip drains and the shunt copy drains (PF1,
-   PF2, NKS, N2S). Each packet step of INT pushes charge into them, which returns through the
-   subtraction, so the charge grows with the rate of bit changes. The kickback bench holds INT
-   still and cannot see it. The ff segment at x = -5% gave the
+   a gain shortfall of about 0.5% whose cause is not found yet. The coupling of INT into the flip
+   and shunt copy drains (6 to 8 fF each) was suspected, because the kickback bench holds INT still
+   and cannot see it. With every capacitor from INT to a net other than VDD and VSS taken out of
+   the extracted netlist, the ff segment at x = -5% still read -106.553 against -106.569, so that
+   coupling is ruled out. The ff segment at x = -5% gave the
    same density (-106.569) at reltol = 2.5e-5, so the miss is the circuit's and not the
    simulator's. The change was reverted, and
    signoff/woomet.toml simulates the core's schematic again.
