@@ -83,13 +83,22 @@ Channel on the extracted core, not yet in CI
    and 244 CPU-minutes on 8 cores, and the density row missed at ff_2v00_85C, x = -5%, with
    2.08 counts of 256. On the extracted core x = -5% reads about 0.5 count closer to zero than on
    the schematic at every corner (-107.24 against -107.77 at tt, -106.57 against -107.25 at ff),
-   a gain shortfall of about 0.5% whose cause is not found yet. The coupling of INT into the flip
-   and shunt copy drains (6 to 8 fF each) was suspected, because the kickback bench holds INT still
-   and cannot see it. With every capacitor from INT to a net other than VDD and VSS taken out of
-   the extracted netlist, the ff segment at x = -5% still read -106.553 against -106.569, so that
-   coupling is ruled out. The ff segment at x = -5% gave the
-   same density (-106.569) at reltol = 2.5e-5, so the miss is the circuit's and not the
-   simulator's. The change was reverted, and
+   a gain shortfall of about 0.5%. The DC densities of the extracted core agree with the
+   schematic within 0.02 count at every reading of the zero procedure (no mismatch, ff process),
+   so the shortfall is dynamic. The ff segment at x = -5% was rerun on the extracted netlist with
+   one group of capacitors taken out at a time:
+
+   - every capacitor from INT to a net other than VDD and VSS: -106.553
+   - the couplings of the four steering controls to other nets: -106.573
+   - every capacitor on ISNK and ISRC, the outputs of the Ir sink and source: -107.332
+
+   against -106.569 with all of them and -107.248 on the schematic. The 48 fF on ISNK and 21 fF on
+   ISRC carry the cause. Each time a half is steered from its dump to INT, the charge on that
+   wire is shared with INT, and how much depends on INT and on how often the bit changes, so it
+   reads as gain. The kickback bench holds INT still at mid-supply and did not show it. The
+   steering switches are to sit beside the cascode outputs of the Ir units, so that ISNK and ISRC
+   are short and the long wire is INT. The same segment gave the same density at reltol = 2.5e-5,
+   so the miss is the circuit's and not the simulator's. The change was reverted, and
    signoff/woomet.toml simulates the core's schematic again.
 
 Sensor selection

@@ -82,7 +82,8 @@ The drawn core also ran in the channel once, in a CI run with the core's layout 
 signoff/woomet.toml and 128-cycle windows (clean clone, 2026-12-23, extracted capacitance). It made
 no wrong decision, and the bit-dependent charge read 0.33, 0.52 and 0.51 fC at tt, ss and ff, but
 the density row missed at ff_2v00_85C with 2.08 counts of 256 at x = -5%, and a channel cycle cost
-2.1 s of CPU instead of 0.8 s. CI therefore still runs the channel on the core's schematic
+2.1 s of CPU instead of 0.8 s. The miss comes from the wiring on the outputs of the Ir sink and
+source, whose charge is shared with INT at each steering (doc/failures.rst). CI therefore still runs the channel on the core's schematic
 (`core_in_channel` in `signoff/pending`).
 
 ## Blocks
