@@ -23,17 +23,7 @@ def segment_deck(header, netlist, parameters, vdd=None, temp=None):
     counter = {"window_counter_w256.vvp": f"window_counter_w{window}.vvp"}
     if not os.path.exists(os.path.join(decks.ROOT, "build", "rtl", f"window_counter_w{window}.vvp")):
         raise decks.DeckError(f"no counter build for a window of {window} cycles")
-    body = decks.inline(TEMPLATE, decks.cells_of(netlist), counter)
-    lines = [body[0], f'.include "{header}"']
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines.append(f'.include "{netlist}"')
-    lines.extend(body[1:])
-    lines.extend(f".param {name}={value}" for name, value in parameters.items())
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return decks.assemble(TEMPLATE, header, netlist, parameters, vdd, temp, counter)
 
 
 def run_segment(folder, deck, minutes):

@@ -69,6 +69,21 @@ def inline(path, skip, replace=None, seen=None):
     return out
 
 
+def assemble(template, header, netlist, parameters, vdd=None, temp=None, replace=None):
+    """A deck of the template on signoff's header and cells. Supply, temperature and parameters come
+    after the header and the template's defaults, because ngspice keeps the last of each."""
+    body = inline(template, cells_of(netlist), replace)
+    lines = [body[0], f'.include "{header}"', f'.include "{netlist}"']
+    lines.extend(body[1:])
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines.extend(f".param {name}={value}" for name, value in parameters.items())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def run_ngspice(folder, name, text, minutes):
     """Runs one deck in its own folder. Returns the lines of its log and the CPU seconds of the
     ngspice process, which wait4 gives for this child alone while others run beside it."""

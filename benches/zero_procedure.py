@@ -55,23 +55,15 @@ def number(text, what):
 
 # DECKS
 def deck_text(header, netlist, conditions, parameters):
-    """One reading on signoff's header and cells. The supply, temperature and parameters come after
-    the header and the template's defaults, because ngspice keeps the last of each."""
+    """One reading on signoff's header and cells, at the supply and temperature given."""
     cells = decks.cells_of(netlist)
 
     # A cell missing from signoff's netlist would fall back to the deck's copy and hide its layout.
     if not any(all(cell in cells for cell in choice) for choice in CELLS):
         raise BenchError(f"signoff's netlist holds {', '.join(sorted(cells))}, not the core and test_pairs")
 
-    body = decks.inline(TEMPLATE, cells)
     vdd, temp = conditions
-    lines = [body[0], f'.include "{header}"', f'.include "{netlist}"']
-    lines.extend(body[1:])
-    lines.append(f".param vdd={vdd}")
-    lines.append(f".temp {temp}")
-    lines.extend(f".param {name}={value}" for name, value in dict(DEFAULTS, **parameters).items())
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return decks.assemble(TEMPLATE, header, netlist, dict(DEFAULTS, **parameters), vdd, temp)
 
 
 def run_deck(folder, text):
