@@ -248,6 +248,17 @@ proc request {net y near far width} {
 # the channel of drain and source tracks (metal2), the devices, then one metal1 strip for
 # each gate net. Drain and source stripes run down to their tracks, gates rise through
 # metal2 stubs to their strips. Dummies tie every terminal to the rail.
+# A stripe from a device terminal down to its net's track, and the via onto it.
+proc drop_to_track {net x1 x2 top} {
+    upvar track track reach reach
+    set x [expr {($x1 + $x2) / 2}]
+    set y $track($net)
+    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$top + 0.2}]
+    via1 $x $y [expr {[track_width $net] - 0.1}]
+    lassign $reach($net) lo hi
+    set reach($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+
 proc slot_nets {slot rail} {
     if {$slot eq "D"} {return [list $rail $rail $rail]}
     lassign $::device($slot) unit drain gate source
@@ -321,12 +332,7 @@ proc draw_row {x0 y0 groups rail} {
                     }
                 }
                 foreach {net ox} [list $first [lindex $heads 0] $last [lindex $heads end]] {
-                    set sx [expr {$ox + ($mx1 + $mx2) / 2}]
-                    set ty $track($net)
-                    rect metal1 [expr {$ox + $mx1}] [expr {$ty - 0.2}] [expr {$ox + $mx2}] [expr {$oy + $my1 + 0.2}]
-                    via1 $sx $ty [expr {[track_width $net] - 0.1}]
-                    lassign $reach($net) lo hi
-                    set reach($net) [list [expr {min($lo, $sx)}] [expr {max($hi, $sx)}]]
+                    drop_to_track $net [expr {$ox + $mx1}] [expr {$ox + $mx2}] [expr {$oy + $my1}]
                 }
                 set x [expr {$x + $pitch * $count + 1.0}]
             }
@@ -342,12 +348,7 @@ proc draw_row {x0 y0 groups rail} {
             lassign [slot_nets $slot $rail] drain gate source
             foreach {net side} [list $drain drain $source source] {
                 lassign $::geom($unit,$side) sx1 sy1 sx2 sy2
-                set sx [expr {$ox + ($sx1 + $sx2) / 2}]
-                set ty $track($net)
-                rect metal1 [expr {$ox + $sx1}] [expr {$ty - 0.2}] [expr {$ox + $sx2}] [expr {$oy + $sy1 + 0.2}]
-                via1 $sx $ty [expr {[track_width $net] - 0.1}]
-                lassign $reach($net) lo hi
-                set reach($net) [list [expr {min($lo, $sx)}] [expr {max($hi, $sx)}]]
+                drop_to_track $net [expr {$ox + $sx1}] [expr {$ox + $sx2}] [expr {$oy + $sy1}]
             }
             # short dummies: both stripes land on one track, so join their vias
             lassign $::geom($unit,drain) dx1 dy1 dx2 dy2
