@@ -35,7 +35,7 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit 8588b0d on 2026-12-23
+The figures below come from the `.ci/run` in a clean clone of commit f0c2cfc on 2026-12-23
 (`signoff run` on both configurations), except the two rows marked `make core`, which come from
 one run of that target on the same layout. Those of signoff/woomet.toml come from the schematic:
 xschem netlists with junction areas and the estimated wire loads of
@@ -270,11 +270,10 @@ moves by 0.47 count sigma, and not in proportion to the offset (review R14). At 
 
 A channel segment from reset is about 302 simulated cycles. Alone on a core it costs about 0.8 s of
 CPU a cycle at tt_1v80_27C (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run,
-with 24 segments sharing 8 cores, the channel segments took 1.12 to 1.18 s a cycle at tt, 1.10 to
-1.18 at ss and 1.08 to 1.18 at ff. The aim of 0.4 s a cycle is missed after four settings were
+with 24 segments sharing 8 cores, the channel segments took 0.95 to 1.00 s a cycle at tt, 0.95 to
+1.00 at ss and 0.88 to 0.98 at ff. The aim of 0.4 s a cycle is missed after four settings were
 tried, and is listed as `cycle_time`.
 
-The whole `.ci/run` in a clean clone took 19 minutes of wall time and 145 CPU-minutes on 8 cores
-(commit 8588b0d, 2026-12-23), which `.ci/run` prints as its last line. An earlier run of the same
-benches (commit fd62cab) took 16 minutes and 124 CPU-minutes. On 2 cores that is 60 to 75
-minutes. `make typ` took 4.7 minutes and 13.5 CPU-minutes, and `make core` 6.7 minutes and 25 CPU-minutes.
+The whole `.ci/run` in a clean clone took 16 minutes of wall time and 122 CPU-minutes on 8 cores
+(commit f0c2cfc, 2026-12-23), which `.ci/run` prints as its last line. Two earlier runs of the same
+benches took 16 and 19 minutes (124 and 145 CPU-minutes). On 2 cores that is 60 to 75 minutes. `make typ` took 4.7 minutes and 13.5 CPU-minutes, and `make core` 6.7 minutes and 25 CPU-minutes.
