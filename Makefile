@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl layout typ corners mismatch crossings unit test core tester model
+.PHONY: all netlist rtl layout png typ corners mismatch crossings unit test core tester model
 all: netlist rtl layout
 
 # NETLISTS
@@ -24,6 +24,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@test -s $@
+
+# The core's netlist expands its two leaves.
+build/netlist/core.spice: xschem/input_buffer.sch xschem/mirror_bank.sch
 
 # LOGIC
 # The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
@@ -40,11 +43,20 @@ build/rtl/window_counter_w%.vvp: rtl/window_counter.sv
 	iverilog -g2012 -P window_counter.WINDOW=$* -o $@ $<
 
 # LAYOUT
-layout: build/layout/core.gds
+# The channel benches run on the core's extracted capacitance, with parallel units merged.
+layout: build/layout/core.gds build/layout/core_merged.spice
 
 build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@test -s $@
+
+build/layout/core_merged.spice: build/layout/core.gds build/netlist/core.spice layout/merge_parallel.py
+	signoff extract signoff/core.toml core --to build/layout
+	$(PYTHON) layout/merge_parallel.py build/layout/core.spice $@
+
+# The layout picture of the README, committed with its generator; not part of CI.
+png: build/layout/core.gds layout/core_png.py
+	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -r layout/core_png.py
 
 core: netlist layout
 	signoff run signoff/core.toml --only drc,lvs

@@ -41,7 +41,12 @@ xcore vdd 0 ibias sense ref int vref vrst dsnk dsnkb dsrc dsrcb core
 xcomparator vdd 0 int inm phi1 phi1b phi2 phi2b rst bit dsnk dsnkb dsrc dsrcb comparator
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen
 
-.tran 10n 44u 0 2n
+.tran 10n 44u 0 0.5n
+
+* The figure is a difference of two 16-cycle sums of about 10 pC of DAC traffic each. At the
+* channel's reltol of 1e-4 with a 2 ns step limit their integration error read as 0.3 to 3 fC a
+* cycle. At these settings it agrees within 0.04 fC with reltol 6.25e-6 at every corner.
+.option reltol=2.5e-5
 
 .control
 set num_threads=1

@@ -232,4 +232,7 @@ Review of the first cut
      - serious
      - The zero procedure bench takes each sample's zero at 1.8 V and 27 C and reads at both
        supply and temperature limits.
-     - rows ``zero_residue_*``. Built; three of the four miss (doc/failures.rst).
+     - rows ``zero_residue_*``. Built. After three attempts at the sizes (flip, shunts, copies
+       and Ir flip at L = 20, followers at L = 4, cascodes at L = 2) all four are met at 200
+       samples on the schematic and the extracted core; at the 30 samples of CI on the extracted
+       core the hot row at x = 0 reads 2.01 and stays listed (doc/failures.rst).

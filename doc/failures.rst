@@ -37,11 +37,11 @@ FVF phase margin fell once the select switches were loaded
    61 degrees at ss. This is above the limit of 55 but under the target of 65, and narrower select
    switches are the first remedy.
 
-Residue of the stored zero at the temperature limits, not yet mended
+Residue of the stored zero at the temperature limits
    The zero procedure bench (30 samples in CI, 200 in ``make mismatch``, schematic, tt process)
-   stores the zero at 1.8 V and 27 C and reads at 1.6 V, 0 C and at 2.0 V, 85 C. Three of its four
-   rows miss the 3-sigma limit of 2 counts of 256 (200 samples: cold at x = -5% -2.83, hot at
-   x = 0 2.54, hot at x = -5% 2.65). Two causes were found:
+   stores the zero at 1.8 V and 27 C and reads at 1.6 V, 0 C and at 2.0 V, 85 C. With the first
+   sizes three of its four rows missed the 3-sigma limit of 2 counts of 256 (200 samples: cold at
+   x = -5% -2.83, hot at x = 0 2.54, hot at x = -5% 2.65). Two causes were found:
 
    - The whole random offset of the core, 7.2 counts sigma, drifts with temperature. The residue
      is -9.4% of the stored zero at 85 C and +5.4% at 0 C (correlation 0.95), where the budget
@@ -56,8 +56,38 @@ Residue of the stored zero at the temperature limits, not yet mended
    reference shunt about 2.0, and both drift by about -12% at 85 C. The followers add 2.2 to
    2.6 counts and drift by about -5%. The mirrors in strong inversion lose gm/I as they warm, so their
    share of the offset shrinks, and the stored zero no longer fits. The means with mismatch switched
-   off (-0.35, -0.16, +0.34, +0.61 counts) are the drift of the nominal circuit. Closing the rows needs less offset (about 25% less sigma for the hot row at
-   x = 0, larger matched devices) and larger Ir units. This is the first recorded attempt.
+   off (-0.35, -0.16, +0.34, +0.61 counts) are the drift of the nominal circuit. Closing the rows
+   needed less offset (about 25% less sigma for the hot row at x = 0, larger matched devices) and
+   larger Ir units. This was the first recorded attempt.
+
+   Second attempt: the flip pair and the shunt and copy units at L = 20 (from 14 and 16; 20 um is
+   the longest nfet and pfet bin of the kit, and in strong inversion the Vt share of a current
+   mismatch falls with L alone), and every cascode with its bias diode at L = 2 (from 1), which
+   keeps the drains under the cascodes where they were. At 30 samples (schematic,
+   ``signoff sim`` of the zero_procedure bench) the rows read -1.31, -2.36, 1.94 and 2.06: the two
+   rows at x = 0 met, the two at x = -5% still missed. A fit of 60 residues at x = -5%, 1.6 V and
+   0 C to the threshold draw of every device spread the rest over the followers, the IB sinks,
+   the shunts and copies and the PMOS Ir flip, with no device above 0.25 count. Doubling the IB
+   units changed nothing (0.715 against 0.717 count sigma).
+
+   Third attempt, kept: as the second, with the Ir flip (MI1, MI2) at L = 20 and twice the width
+   (1200 um2 a device, from 240), the shunt, copy and Ir copy units at W = 18 (360 um2 a unit) and
+   the followers and their replica at L = 4 (864 um2 a follower). Every row met: -1.08, -1.88,
+   1.65 and 1.55 at 30 samples, -1.15, -1.96, 1.82 and 1.73 at 200 (schematic, seeds 1 to 30 and
+   1 to 200). The row at x = -5%, 1.6 V and 0 C keeps the least margin. With the same sizes the
+   offset sigma fell from 0.37% to 0.29% of x (30 samples), the FVF phase margin rose from 60.8
+   to 71.0 degrees (more gate capacitance on the dominant pole at Y), the smallest INT headroom at
+   ss_1v60_0C moved from 162.6 to 164 mV (one 256-cycle segment at x = -5%), and the drawn core grew
+   from 96,152 to 155,370 um2.
+
+   On the drawn core (extracted, parallel units merged) the same sizes first read -1.24, 1.97, 2.01
+   and 1.97 at the 30 samples of CI, and -1.19, -1.92, 1.89 and 1.75 at 200: the hot row at x = 0
+   missed by 0.01 at 30 samples. The draws of the extracted netlist fall in another order than
+   the schematic's, so its 30 samples are other dice. The dumps of the Ir halves then moved from
+   VDD and VSS to VRST (next note but one), so that a dumped half sees the drain voltage of a
+   steered one and carries the same current. The rows now read -1.09, 1.76, 1.70 and 1.68 at 30
+   samples and -1.08, -1.92, 1.69 and 1.63 at 200 (extracted, ``signoff sim`` and ``make
+   mismatch``).
 
 Bit-dependent charge on the extracted core
    With the drawn core (capacitance extracted) in the kickback bench, the bit-dependent charge into
@@ -69,10 +99,34 @@ Bit-dependent charge on the extracted core
    flip gate FD (2.9 fF). The controls now leave their rows to the right on metal3 risers of
    their own, and the INT trunk runs outermost beside VSS, with a rail shield track above INT in
    each row. No control now couples more than 0.05 fF to a net other than VDD, VSS and the other
-   controls, and the charge reads 0.33, 0.52 and 0.51 fC at tt, ss and ff (kickback on the
-   extracted core, ``signoff sim``).
+   controls, and the charge read 0.33, 0.52 and 0.51 fC at tt, ss and ff (kickback on the
+   extracted core, ``signoff sim``). These figures and the 4.76 fC were made at the bench's first
+   settings, whose integration error the next note shows.
 
-Channel on the extracted core, not yet in CI
+Bit-dependent charge that was integration error
+   After the resizing of the zero-residue note, the kickback bench read 2.97 fC at the crossing
+   ff_1v60_85C (schematic) and 2.46 fC at ff_2v00_85C with the dumps moved to VRST, where each
+   single size reverted gave 0.27 to 0.52 fC. Rerun at reltol 2.5e-5 with a 0.5 ns step limit,
+   every one of these read 0.01 to 0.17 fC. The figure is the difference of two 16-cycle sums
+   of about 10 pC of DAC traffic each, and at the channel's reltol of 1e-4 with a 2 ns limit
+   their integration error was 0.3 to 3 fC a cycle. The bench now runs at reltol 2.5e-5 and a
+   0.5 ns limit, about a minute of CPU a corner. At reltol 6.25e-6 it reads within 0.04 fC of that
+   at tt, ss and ff (0.155, 0.020 and 0.168 fC against 0.162, 0.007 and 0.133, schematic). With the
+   step limit at 0.125 ns ngspice stops with 'timestep too small' at every corner, so that
+   tightening could not be shown. On the extracted core the figure is 0.80 fC at ss_1v60_0C at
+   both reltols, against 0.02 on the schematic; it is below the limit of 1.0 fC, and its cause in
+   the layout is not yet found (the steering controls couple at most 0.05 fF to INT).
+
+   The dumps of the sink and source halves went from VDD and VSS to VRST in the same search. A
+   dumped half then sits near INT instead of 0.1 to 0.3 V away, so the Ir outputs hold their
+   voltage and a dumped half carries the current of a steered one. At tight settings this moved the
+   bit-dependent charge by no more than the noise (0.12 to 0.82 fC on the extracted core against
+   0.15 to 0.80 with rail dumps), and one 256-cycle segment at x = -5% by 0.07 count at ff and 0.03
+   at tt (extracted). It was kept for the zero procedure, whose hot rows it lowered by 0.2 count.
+   VRST carries the dumped current, at most 1.25 uA either way, which the vrst_hold row covers
+   (+-1.5 uA).
+
+Channel on the extracted core
    The extracted core holds 252 transistors (its matched units and 45 dummies) and 184 resistor
    segments, where the schematic has 55 instances. A supply segment on it took 2.1 s of CPU a
    simulated cycle against 0.8 s on the schematic, with the same number of time points. Most of
@@ -99,7 +153,26 @@ Channel on the extracted core, not yet in CI
    steering switches are to sit beside the cascode outputs of the Ir units, so that ISNK and ISRC
    are short and the long wire is INT. The same segment gave the same density at reltol = 2.5e-5,
    so the miss is the circuit's and not the simulator's. The change was reverted, and
-   signoff/woomet.toml simulates the core's schematic again.
+   signoff/woomet.toml simulated the core's schematic again (first attempt).
+
+   Second attempt, kept. In the layout the sink switches now end the cascode row that holds the
+   cascodes of both Ir sink units, and the source switches follow the three cascodes of the Ir
+   source at the end of the PMOS cascode row, so neither output leaves its row. The extracted
+   capacitance fell from 53.3 to 5.95 fF on ISNK and from 23.4 to 7.1 fF on ISRC (with the
+   resized units of the zero-residue note above). The ff_2v00_85C procedure of the channel bench
+   on the extracted core then read -107.372 at x = -5% against -107.333 on the schematic, and a
+   worst density error of 1.12 against 1.07 counts of 256 (``signoff sim``, 256-cycle segments).
+
+   The cost came from the 252 separate transistors. make layout now also writes
+   build/layout/core_merged.spice with layout/merge_parallel.py: the extraction of ``signoff
+   extract`` with the units that share all four nets and their geometry merged into one instance
+   (mult and m), and the 46 dummies whose terminals are one net dropped; the wiring capacitors and
+   resistor segments stay as extracted. The same ff procedure on it gave every density, packet and
+   headroom of the unmerged extraction to the printed digit, at 1.11 to 1.17 s of CPU a cycle
+   instead of 2.02 to 2.10. Merging the series resistor segments as well (capacitance of inner
+   nodes split to the ends) saved another 9% on one 64-cycle segment at tt, but moved the packet
+   by 1.6%, so it was left out. signoff/woomet.toml names the merged netlist as the core's
+   extraction, and every bench there runs on it.
 
 Sensor selection
 ----------------

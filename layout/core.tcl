@@ -67,16 +67,15 @@ proc place {cell x y} {
 set mos_units {
     n20x4   sky130_fd_pr__nfet_01v8      4     20
     n20x2   sky130_fd_pr__nfet_01v8      2.2   20
-    n16x6   sky130_fd_pr__nfet_01v8      6     16
-    n1x6    sky130_fd_pr__nfet_01v8      6     1
-    n1x4    sky130_fd_pr__nfet_01v8      4     1
+    n20x18  sky130_fd_pr__nfet_01v8      18    20
+    n2x6    sky130_fd_pr__nfet_01v8      6     2
+    n2x4    sky130_fd_pr__nfet_01v8      4     2
     nl1x4   sky130_fd_pr__nfet_01v8_lvt  4     1
     n015x1  sky130_fd_pr__nfet_01v8      1     0.15
-    p2x27   sky130_fd_pr__pfet_01v8      27    2
-    p14x15  sky130_fd_pr__pfet_01v8      15    14
-    p8x15   sky130_fd_pr__pfet_01v8      15    8
+    p4x27   sky130_fd_pr__pfet_01v8      27    4
+    p20x15  sky130_fd_pr__pfet_01v8      15    20
     p8x2    sky130_fd_pr__pfet_01v8      2     8
-    p1x4    sky130_fd_pr__pfet_01v8      4     1
+    p2x4    sky130_fd_pr__pfet_01v8      4     2
     p015x2  sky130_fd_pr__pfet_01v8      2     0.15
 }
 
@@ -152,9 +151,9 @@ foreach {unit length} $res_units {
 # DEVICES
 # name, unit, drain, gate, source (flattened core nets)
 set mos_devices {
-    M1S    p2x27   YS    VG     XS
-    M1R    p2x27   YR    VG     XR
-    MR     p2x27   VG    VG     XREP
+    M1S    p4x27   YS    VG     XS
+    M1R    p4x27   YR    VG     XR
+    MR     p4x27   VG    VG     XREP
     MBS    n20x4   NBS   IBIAS  VSS
     MBR    n20x4   NBR   IBIAS  VSS
     MBD    n20x4   IBIAS IBIAS  VSS
@@ -165,41 +164,41 @@ set mos_devices {
     MIR2   n20x4   NJ2   IBIAS  VSS
     MNPD   n20x4   VRST  IBIAS  VSS
     MNKV   n20x2   VMID  IBIAS  VSS
-    MCBS   n1x4    YS    VCN    NBS
-    MCBR   n1x4    YR    VCN    NBR
-    MCND   n1x4    VCN   VCN    NCN
-    MICS2  n1x4    ISNK  VCN    NI2
-    MIRC2  n1x4    FI    VCN    NJ2
-    M2S    n16x6   N2S   YS     VSS
-    MKS    n16x6   NKS   YS     VSS
-    M2R    n16x6   N2R   YR     VSS
-    MKR    n16x6   NKR   YR     VSS
-    MIS1   n16x6   NI1   YR     VSS
-    MIR1   n16x6   NJ1   YR     VSS
-    MC2S   n1x6    XS    VCN    N2S
-    MCKS   n1x6    INT   VCN    NKS
-    MC2R   n1x6    XR    VCN    N2R
-    MCKR   n1x6    FD    VCN    NKR
-    MICS1  n1x6    ISNK  VCN    NI1
-    MIRC1  n1x6    FI    VCN    NJ1
+    MCBS   n2x4    YS    VCN    NBS
+    MCBR   n2x4    YR    VCN    NBR
+    MCND   n2x4    VCN   VCN    NCN
+    MICS2  n2x4    ISNK  VCN    NI2
+    MIRC2  n2x4    FI    VCN    NJ2
+    M2S    n20x18  N2S   YS     VSS
+    MKS    n20x18  NKS   YS     VSS
+    M2R    n20x18  N2R   YR     VSS
+    MKR    n20x18  NKR   YR     VSS
+    MIS1   n20x18  NI1   YR     VSS
+    MIR1   n20x18  NJ1   YR     VSS
+    MC2S   n2x6    XS    VCN    N2S
+    MCKS   n2x6    INT   VCN    NKS
+    MC2R   n2x6    XR    VCN    N2R
+    MCKR   n2x6    FD    VCN    NKR
+    MICS1  n2x6    ISNK  VCN    NI1
+    MIRC1  n2x6    FI    VCN    NJ1
     MNRV   nl1x4   VGN   VGN    VMID
     MNFV   nl1x4   VDD   VGN    VRST
     MSN1   n015x1  INT   DSNK   ISNK
-    MSN2   n015x1  VDD   DSNKB  ISNK
-    MF1    p14x15  PF1   FD     VDD
-    MF2    p14x15  PF2   FD     VDD
-    MI1    p8x15   PI1   FI     VDD
-    MI2    p8x15   PI2   FI     VDD
+    MSN2   n015x1  VRST  DSNKB  ISNK
+    MF1    p20x15  PF1   FD     VDD
+    MF2    p20x15  PF2   FD     VDD
+    MI1    p20x15  PI1   FI     VDD
+    MI2    p20x15  PI2   FI     VDD
     MPB    p8x2    VBP   VBP    VDD
     MPCN   p8x2    VCN   VBP    VDD
     MPRV   p8x2    VGN   VBP    VDD
-    MFC1   p1x4    FD    VCP    PF1
-    MFC2   p1x4    INT   VCP    PF2
-    MIC1   p1x4    FI    VCP    PI1
-    MIC2   p1x4    ISRC  VCP    PI2
-    MCPD   p1x4    VCP   VCP    NCP
+    MFC1   p2x4    FD    VCP    PF1
+    MFC2   p2x4    INT   VCP    PF2
+    MIC1   p2x4    FI    VCP    PI1
+    MIC2   p2x4    ISRC  VCP    PI2
+    MCPD   p2x4    VCP   VCP    NCP
     MSP1   p015x2  INT   DSRCB  ISRC
-    MSP2   p015x2  VSS   DSRC   ISRC
+    MSP2   p015x2  VRST  DSRC   ISRC
 }
 foreach {name unit drain gate source} $mos_devices {
     set ::device($name) [list $unit $drain $gate $source]
@@ -498,10 +497,10 @@ proc repeat {count list} {
 
 load core -silent
 
-set cascodes_6 [concat [repeat 4 {MC2S MCKS MC2R MCKR}] {MICS1 MIRC1} [repeat 4 {MCKR MC2R MCKS MC2S}]]
-set cascodes_4 [concat [repeat 4 {MCBS MCBR}] {MICS2 MCND MIRC2} [repeat 4 {MCBR MCBS}]]
+set cascodes_6 [concat [repeat 4 {MC2S MCKS MC2R MCKR}] {MIRC1} [repeat 4 {MCKR MC2R MCKS MC2S}]]
+set cascodes_4 [concat [repeat 4 {MCBS MCBR}] {MCND MIRC2} [repeat 4 {MCBR MCBS}]]
 set followers [concat [repeat 4 {M1S M1R}] {MR} [repeat 4 {M1R M1S}]]
-set flip_cascodes [concat [repeat 6 {MFC1 MFC2}] {MIC1 MIC2 MIC2 MCPD MIC1 MIC1 MIC2} [repeat 6 {MFC2 MFC1}]]
+set flip_cascodes [concat [repeat 6 {MFC1 MFC2}] {MIC1 MCPD MIC1 MIC1} [repeat 6 {MFC2 MFC1}]]
 set dividers [list \
     {r47 {RV1a RV2 RV1b}} \
     {r47 {RM1a RM2 RM1b}} \
@@ -516,20 +515,21 @@ set blocks [list \
         {{n20x4 {D MBR MBS MBR MBS MBS MBR MBS MBR D}}} \
         {{n20x4 {D MNPD D MCPS MIR2 MBD D D MNPD D}}}] \
     n [list \
-        {{n16x6 {D M2S MKS M2R MKR D MKR M2R MKS M2S D}}} \
-        {{n16x6 {D M2R MKR M2S MKS MIS1 MKS M2S MKR M2R D}}} \
-        {{n16x6 {D MKS M2S MKR M2R MIR1 M2R MKR M2S MKS D}}} \
-        {{n16x6 {D MKR M2R MKS M2S D M2S MKS M2R MKR D}}}] \
+        {{n20x18 {D M2S MKS M2R MKR D MKR M2R MKS M2S D}}} \
+        {{n20x18 {D M2R MKR M2S MKS MIS1 MKS M2S MKR M2R D}}} \
+        {{n20x18 {D MKS M2S MKR M2R MIR1 M2R MKR M2S MKS D}}} \
+        {{n20x18 {D MKR M2R MKS M2S D M2S MKS M2R MKR D}}}] \
     n [list \
-        [list [list n1x6 [concat D $cascodes_6 D]] [list n1x4 [concat D $cascodes_4 D]]] \
+        [list [list n2x6 [concat D $cascodes_6 D]] [list n2x4 [concat D $cascodes_4 D]] \
+            {n2x6 {D MICS1}} {n2x4 {MICS2}} {n015x1 {D MSN1 MSN2 D}}] \
         [list {nl1x4 {D MNFV MNFV MNFV MNFV MNFV MNFV MNRV MNFV MNFV MNFV MNFV MNFV MNFV D}} \
-            {n20x2 {D MNKV D}} {n015x1 {D MSN1 MSN2 D}}]] \
+            {n20x2 {D MNKV D}}]] \
     p [list \
-        {{p14x15 {D MF1 MF2 MF2 MF1 MF1 MF2 MF2 MF1 D}}} \
-        {{p14x15 {D MF2 MF1 MF1 MF2 MF2 MF1 MF1 MF2 D}}} \
-        [list [list p2x27 [concat D $followers D]] {p8x15 {D MI1 MI2 MI2 MI1 D}}] \
-        [list [list p1x4 [concat D $flip_cascodes D]] {p8x2 {D MPB MPCN MPRV MPCN MPB D}} \
-            {p015x2 {D MSP1 MSP2 D}}]]]
+        {{p20x15 {D MF1 MF2 MF2 MF1 MF1 MF2 MF2 MF1 D}}} \
+        {{p20x15 {D MF2 MF1 MF1 MF2 MF2 MF1 MF1 MF2 D}}} \
+        [list [list p4x27 [concat D $followers D]] {p20x15 {D MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 D}}] \
+        [list {p8x2 {D MPB MPCN MPRV MPCN MPB D}} [list p2x4 [concat D $flip_cascodes D]] \
+            {p2x4 {MIC2 MIC2 MIC2}} {p015x2 {D MSP1 MSP2 D}}]]]
 
 set y 0.0
 set ::block_edges {}

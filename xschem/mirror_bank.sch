@@ -42,7 +42,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=p27 lab=VDD}
 C {lab_pin.sym} 1200 30 0 0 {name=p28 lab=XREP}
 C {lab_pin.sym} 1180 0 0 0 {name=p29 lab=VSS}
 T {200 mV at 0.5 uA, tracks the bench current} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MR L=2 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MR L=4 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=p30 lab=VG}
 C {lab_pin.sym} 1580 0 0 0 {name=p31 lab=VG}
 C {lab_pin.sym} 1620 -30 0 1 {name=p32 lab=XREP}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 2380 0 0 0 {name=p39 lab=VBP}
 C {lab_pin.sym} 2420 -30 0 1 {name=p40 lab=VDD}
 C {lab_pin.sym} 2420 0 0 1 {name=p41 lab=VDD}
 T {0.5 uA} 2440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MCND L=1 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MCND L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=p42 lab=VCN}
 C {lab_pin.sym} 2780 0 0 0 {name=p43 lab=VCN}
 C {lab_pin.sym} 2820 30 0 1 {name=p44 lab=NCN}
 C {lab_pin.sym} 2820 0 0 1 {name=p45 lab=VSS}
-T {cascode density} 2840 -70 0 0 0.2 0.2 {}
+T {cascode density, L = 2 like the cascodes it biases} 2840 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RCN W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 0 {name=p46 lab=NCN}
 C {lab_pin.sym} 0 330 0 0 {name=p47 lab=VSS}
@@ -76,25 +76,25 @@ C {lab_pin.sym} 400 270 0 0 {name=p49 lab=VDD}
 C {lab_pin.sym} 400 330 0 0 {name=p50 lab=NCP}
 C {lab_pin.sym} 380 300 0 0 {name=p51 lab=VSS}
 T {sets every pfet drain near VDD - 0.2 V} 440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MCPD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MCPD L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=p52 lab=VCP}
 C {lab_pin.sym} 780 300 0 0 {name=p53 lab=VCP}
 C {lab_pin.sym} 820 270 0 1 {name=p54 lab=NCP}
 C {lab_pin.sym} 820 300 0 1 {name=p55 lab=VDD}
-T {pfet cascode density} 840 230 0 0 0.2 0.2 {}
+T {pfet cascode density, L = 2 like the cascodes it biases} 840 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MCPS L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=p56 lab=VCP}
 C {lab_pin.sym} 1180 300 0 0 {name=p57 lab=VBN}
 C {lab_pin.sym} 1220 330 0 1 {name=p58 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=p59 lab=VSS}
 T {0.5 uA} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIS1 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIS1 L=20 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=p60 lab=NI1}
 C {lab_pin.sym} 1580 300 0 0 {name=p61 lab=YR}
 C {lab_pin.sym} 1620 330 0 1 {name=p62 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=p63 lab=VSS}
 T {1/8 of the reference shunt} 1640 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MICS1 L=1 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MICS1 L=2 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=p64 lab=ISNK}
 C {lab_pin.sym} 1980 300 0 0 {name=p65 lab=VCN}
 C {lab_pin.sym} 2020 330 0 1 {name=p66 lab=NI1}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 2380 300 0 0 {name=p69 lab=VBN}
 C {lab_pin.sym} 2420 330 0 1 {name=p70 lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=p71 lab=VSS}
 T {1/8 of IB} 2440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MICS2 L=1 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MICS2 L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=p72 lab=ISNK}
 C {lab_pin.sym} 2780 300 0 0 {name=p73 lab=VCN}
 C {lab_pin.sym} 2820 330 0 1 {name=p74 lab=NI2}
@@ -117,18 +117,18 @@ C {lab_pin.sym} 20 630 0 1 {name=p78 lab=ISNK}
 C {lab_pin.sym} 20 600 0 1 {name=p79 lab=VSS}
 T {steer to INT} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MSN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=p80 lab=VDD}
+C {lab_pin.sym} 420 570 0 1 {name=p80 lab=VRST}
 C {lab_pin.sym} 380 600 0 0 {name=p81 lab=DSNKB}
 C {lab_pin.sym} 420 630 0 1 {name=p82 lab=ISNK}
 C {lab_pin.sym} 420 600 0 1 {name=p83 lab=VSS}
-T {dump} 440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MIR1 L=16 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dump into VRST, which sits at INT's mid-point, so ISNK keeps its voltage} 440 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MIR1 L=20 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=p84 lab=NJ1}
 C {lab_pin.sym} 780 600 0 0 {name=p85 lab=YR}
 C {lab_pin.sym} 820 630 0 1 {name=p86 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=p87 lab=VSS}
 T {1/8 of the reference shunt} 840 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MIRC1 L=1 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MIRC1 L=2 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=p88 lab=FI}
 C {lab_pin.sym} 1180 600 0 0 {name=p89 lab=VCN}
 C {lab_pin.sym} 1220 630 0 1 {name=p90 lab=NJ1}
@@ -139,28 +139,28 @@ C {lab_pin.sym} 1580 600 0 0 {name=p93 lab=VBN}
 C {lab_pin.sym} 1620 630 0 1 {name=p94 lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=p95 lab=VSS}
 T {1/8 of IB} 1640 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MIRC2 L=1 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MIRC2 L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=p96 lab=FI}
 C {lab_pin.sym} 1980 600 0 0 {name=p97 lab=VCN}
 C {lab_pin.sym} 2020 630 0 1 {name=p98 lab=NJ2}
 C {lab_pin.sym} 2020 600 0 1 {name=p99 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MI1 L=8 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MI1 L=20 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 630 0 1 {name=p100 lab=PI1}
 C {lab_pin.sym} 2380 600 0 0 {name=p101 lab=FI}
 C {lab_pin.sym} 2420 570 0 1 {name=p102 lab=VDD}
 C {lab_pin.sym} 2420 600 0 1 {name=p103 lab=VDD}
-T {Ir flip: 240 um2} 2440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MIC1 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Ir flip: 1200 um2 at L = 20, so that Ir holds its gain after the stored zero} 2440 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MIC1 L=2 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 630 0 1 {name=p104 lab=FI}
 C {lab_pin.sym} 2780 600 0 0 {name=p105 lab=VCP}
 C {lab_pin.sym} 2820 570 0 1 {name=p106 lab=PI1}
 C {lab_pin.sym} 2820 600 0 1 {name=p107 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MI2 L=8 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MI2 L=20 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=p108 lab=PI2}
 C {lab_pin.sym} -20 900 0 0 {name=p109 lab=FI}
 C {lab_pin.sym} 20 870 0 1 {name=p110 lab=VDD}
 C {lab_pin.sym} 20 900 0 1 {name=p111 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MIC2 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MIC2 L=2 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=p112 lab=ISRC}
 C {lab_pin.sym} 380 900 0 0 {name=p113 lab=VCP}
 C {lab_pin.sym} 420 870 0 1 {name=p114 lab=PI2}
@@ -172,11 +172,11 @@ C {lab_pin.sym} 820 870 0 1 {name=p118 lab=ISRC}
 C {lab_pin.sym} 820 900 0 1 {name=p119 lab=VDD}
 T {steer to INT} 840 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MSP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=p120 lab=VSS}
+C {lab_pin.sym} 1220 930 0 1 {name=p120 lab=VRST}
 C {lab_pin.sym} 1180 900 0 0 {name=p121 lab=DSRC}
 C {lab_pin.sym} 1220 870 0 1 {name=p122 lab=ISRC}
 C {lab_pin.sym} 1220 900 0 1 {name=p123 lab=VDD}
-T {dump} 1240 830 0 0 0.2 0.2 {}
+T {dump into VRST, so ISRC keeps its voltage} 1240 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RV1 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 870 0 0 {name=p124 lab=VDD}
 C {lab_pin.sym} 1600 930 0 0 {name=p125 lab=VREF}
