@@ -191,9 +191,10 @@ not met or not built, with the reason.
 ## Crossings of the ranges
 
 Before the corners count as closed, every block bench and one channel segment at x = -5% and +5%
-were run once at each crossing of the supply, temperature and passive ranges, outside CI, with
-`make crossings` (`runs/crossings.toml`, schematic, 2026-12-23). The passive crossing of review R7
-is ss_1v60_0C_rhigh_clow (res_high_po high, MIM low).
+were run once at each crossing of the supply, temperature and passive ranges, outside CI, with the
+runs of `make crossings` (`runs/crossings.toml`, input core extracted with merged units, the other
+blocks from their schematics, commit 13a268c, 2026-12-23). The passive crossing of review R7 is
+ss_1v60_0C_rhigh_clow (res_high_po high, MIM low).
 
 | crossing | process | VDD | temperature | res_high_po | MIM |
 |---|---|---|---|---|---|
@@ -205,66 +206,64 @@ is ss_1v60_0C_rhigh_clow (res_high_po high, MIM low).
 
 | bench | figure | limit | ss_2v00_0C | ff_1v60_85C | ss_1v60_0C_rlow_clow | ff_2v00_85C_rhigh_chigh | ss_1v60_0C_rhigh_clow |
 |---|---|---|---|---|---|---|---|
-| core_dc | ir_error (R8) | 0.3 % | 0.036 | 0.027 | 0.071 | 0.021 | 0.049 |
-| core_dc | flip_error (R9) | 0.15 % | 0.0066 | 0.0114 | 0.0169 | 0.0031 | 0.0139 |
-| core_dc | vrst_move (R1) | 50 mV | 20.5 | 25.4 | 21.0 | 24.9 | 21.0 |
-| core_dc | vref_offset (R7) | 30 mV | below 1e-9 | below 1e-9 | below 1e-9 | below 1e-9 | below 1e-9 |
-| input_node | move | 0.5 mV | 0.0089 | 0.0159 | 0.0116 | 0.0117 | 0.0111 |
-| fvf_loop | phase_margin, worse loop | at least 55 deg | 60.4 | 62.3 | 61.6 | 60.8 | 60.8 |
-| kickback | charge (R5) | 1.0 fC | 0.447 | 0.871 | 0.374 | 0.448 | 0.265 |
+| core_dc | ir_error (R8) | 0.3 % | 0.026 | 0.006 | 0.043 | 0.012 | 0.032 |
+| core_dc | flip_error (R9) | 0.15 % | 0.0056 | 0.0093 | 0.0128 | 0.0033 | 0.0120 |
+| core_dc | vrst_move (R1) | 50 mV | 20.5 | 25.4 | 20.9 | 24.9 | 21.0 |
+| core_dc | vref_offset (R7) | 30 mV | 6.9e-09 | 3.6e-09 | 2.9e-09 | below 1e-9 | 5.5e-09 |
+| input_node | move | 0.5 mV | 0.0033 | 0.0068 | 0.0049 | 0.0043 | 0.0042 |
+| fvf_loop | phase_margin, worse loop | at least 55 deg | 71.0 | 72.2 | 71.6 | 71.5 | 71.3 |
+| kickback | charge (R5) | 1.0 fC | 0.177 | 0.101 | 0.642 | 0.245 | 0.799 |
 | clock | phi1_ns (R7) | 40 ns | 26.6 | 18.0 | 20.5 | 27.2 | 25.7 |
 | clock | gap_ns | at least 0 ns | 0.342 | 0.418 | 0.584 | 0.283 | 0.583 |
 | comparator | errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| test_pairs | ron | 20 ohm | 6.58 | 8.32 | 12.59 | 5.61 | 12.59 |
+| test_pairs | ron | 20 ohm | 6.58 | 8.32 | 12.6 | 5.61 | 12.6 |
 | test_pairs | leak_na | 10 nA | 0.0010 | 0.220 | 0.0010 | 0.220 | 0.0010 |
 | test_pairs | gain_density | 0.3027 to 0.3127 | 0.30761 | 0.30755 | 0.30747 | 0.30761 | 0.30753 |
-
-The flip_error column was made with the earlier probe of core_dc, which read the currents of the
-flip devices themselves. The bench now copies the flip device at the pair's node voltages, because
-the extracted core renumbers its devices; at tt it reads 0.0095% where the earlier probe read
-0.0098%.
 
 One segment each, before zero correction (law -107.79 at x = -5% and +97.52 at x = +5%):
 
 | crossing | x | density of 256 | raw | packet | wrong decisions | INT headroom |
 |---|---|---|---|---|---|---|
-| ss_2v00_0C | -5% | -107.70 | -108 | 236.8 mV | 0 | 353 mV |
-| ss_2v00_0C | +5% | 96.96 | 96 | 236.6 mV | 0 | 358 mV |
-| ff_1v60_85C | -5% | -107.72 | -108 | 217.7 mV | 0 | 177 mV |
-| ff_1v60_85C | +5% | 96.44 | 96 | 217.7 mV | 0 | 185 mV |
-| ss_1v60_0C_rlow_clow | -5% | -108.07 | -108 | 217.1 mV | 0 | 181 mV |
-| ss_1v60_0C_rlow_clow | +5% | 96.21 | 96 | 216.9 mV | 0 | 187 mV |
-| ff_2v00_85C_rhigh_chigh | -5% | -107.52 | -108 | 236.9 mV | 0 | 352 mV |
-| ff_2v00_85C_rhigh_chigh | +5% | 97.08 | 96 | 236.7 mV | 0 | 357 mV |
-| ss_1v60_0C_rhigh_clow | -5% | -108.06 | -108 | 289.0 mV | 0 | 79 mV |
-| ss_1v60_0C_rhigh_clow | +5% | 96.32 | 96 | 288.8 mV | 0 | 87 mV |
+| ss_2v00_0C | -5% | -107.68 | -108 | 232.0 mV | 0 | 359 mV |
+| ss_2v00_0C | +5% | 97.10 | 96 | 231.8 mV | 0 | 365 mV |
+| ff_1v60_85C | -5% | -107.60 | -108 | 209.8 mV | 0 | 186 mV |
+| ff_1v60_85C | +5% | 96.89 | 96 | 209.8 mV | 0 | 193 mV |
+| ss_1v60_0C_rlow_clow | -5% | -107.98 | -108 | 210.8 mV | 0 | 188 mV |
+| ss_1v60_0C_rlow_clow | +5% | 96.65 | 96 | 210.8 mV | 0 | 196 mV |
+| ff_2v00_85C_rhigh_chigh | -5% | -107.53 | -108 | 231.0 mV | 0 | 361 mV |
+| ff_2v00_85C_rhigh_chigh | +5% | 97.25 | 96 | 231.0 mV | 0 | 366 mV |
+| ss_1v60_0C_rhigh_clow | -5% | -108.03 | -108 | 280.3 mV | 0 | 87 mV |
+| ss_1v60_0C_rhigh_clow | +5% | 96.47 | 96 | 280.2 mV | 0 | 100 mV |
 
 No block stops working and no row is missed at any crossing. At the R7 crossing the packet is
-289 mV and INT keeps 79 mV of headroom. Rerun at reltol 2.5e-5, that segment gave the same count
-and 74 mV. Before zero correction x = +5% reads 0.4 to 1.3 counts under the law at every
-crossing, while x = -5% is within 0.3, so a gain shortfall of about 0.3 to 0.6% is left for the
-density rows to absorb.
+280 mV and INT keeps 87 mV of headroom. Before zero correction x = +5% reads 0.3 to 1.1 counts
+under the law at every crossing, while x = -5% is within 0.3, so a gain shortfall of about 0.3 to
+0.6% is left for the density rows to absorb.
 
 ## Mismatch
 
 `make mismatch` ran the offset bench and the zero procedure at 200 fixed-seed samples
-(`runs/mismatch.toml`, schematic, tt process, 2026-12-23). The zero procedure takes each sample's
-zero from the zero pair straight and crossed at 1.8 V and 27 C and reads the sensor at the supply
-and temperature limits. Offsets are in % of x, residues in counts of 256.
+(`runs/mismatch.toml`, input core extracted with merged units, tt process, commit 13a268c,
+2026-12-23). The zero procedure takes each sample's zero from the zero pair straight and crossed at
+1.8 V and 27 C and reads the sensor at the supply and temperature limits. Offsets are in % of x,
+residues and zeros in counts of 256.
 
-| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst sample (seed) | limit |
-|---|---|---|---|---|---|---|
-| offset.x_offset | -0.080 | 0.358 | -1.153 | 0.993 | -1.150 (41) | sigma 0.5 |
-| residue, 1.6 V, 0 C, x = 0 | -0.375 | 0.405 | -1.589 | 0.840 | -1.466 (103) | within +-2 |
-| residue, 1.6 V, 0 C, x = -5% | -0.183 | 0.881 | -2.827 | 2.460 | -2.544 (102) | within +-2 |
-| residue, 2.0 V, 85 C, x = 0 | 0.379 | 0.719 | -1.777 | 2.536 | 2.307 (103) | within +-2 |
-| residue, 2.0 V, 85 C, x = -5% | 0.653 | 0.666 | -1.346 | 2.652 | 2.316 (196) | within +-2 |
+| figure | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst sample (seed) | limit |
+|---|---|---|---|---|---|---|---|
+| offset.x_offset | 200 | -0.024 | 0.264 | -0.815 | 0.767 | -0.761 (18) | sigma 0.5 |
+| residue, 1.6 V, 0 C, x = 0 | 200 | -0.262 | 0.274 | -1.085 | 0.560 | -0.913 (43) | within +-2 |
+| residue, 1.6 V, 0 C, x = -5% | 200 | -0.115 | 0.601 | -1.919 | 1.689 | -1.548 (43) | within +-2 |
+| residue, 2.0 V, 85 C, x = 0 | 200 | 0.205 | 0.496 | -1.284 | 1.694 | 1.380 (160) | within +-2 |
+| residue, 2.0 V, 85 C, x = -5% | 200 | 0.376 | 0.418 | -0.877 | 1.629 | 1.747 (96) | within +-2 |
+| stored zero | 200 | -0.187 | 5.215 | -15.832 | 15.457 | 21.067 (28) |  |
+| zero pair straight less crossed, half | 200 | -0.171 | 1.626 | -5.049 | 4.707 | -4.339 (160) |  |
+| residue at the tester, x = 0 | 200 | 0.003 | 0.007 | -0.018 | 0.023 | 0.023 (28) |  |
+| zero at 17% less sensor current, shift | 200 | 0.097 | 0.481 | -1.346 | 1.541 | -1.475 (19) |  |
 
-Three of the four residue rows miss (doc/failures.rst). The stored zero has a sigma of 7.2
-counts. The zero pair's own mismatch (1.6 counts sigma) is cancelled by the crossed reading to
-0.0065 count sigma (review R2). With 17% less sensor current at the tester's conditions the zero
-moves by 0.47 count sigma, and not in proportion to the offset (review R14). At x = -5% about
-0.3 count sigma follows the stored zero (review R15), beside about 0.5 from the Ir units.
+Every row is met. The zero pair's own mismatch (1.6 counts sigma) is cancelled by the crossed
+reading to 0.007 count sigma (review R2). With 17% less sensor current at the tester's conditions
+the zero moves by 0.48 count sigma, and not in proportion to the offset (review R14). Three sizing
+attempts led here (doc/failures.rst); the row at 1.6 V, 0 C and x = -5% keeps the least margin.
 
 ## Run time
 
