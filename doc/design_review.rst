@@ -54,8 +54,9 @@ Findings on the plan
      - Bit-dependent charge costs 0.51 count of 256 per 2.5 fC, which took the density budget to 2.10.
      - serious
      - Bit-dependent charge held to 1.0 fC a cycle.
-     - row ``bit_charge`` of the ``kickback`` bench (comparator and DAC, patterns 0101 and 0011).
-       Built.
+     - row ``bit_charge`` of the ``kickback`` bench (comparator and DAC, patterns 0101 and 0011),
+       on the extracted core at reltol 2.5e-5, where it holds at a four times tighter reltol
+       (doc/failures.rst). Built.
    * - R6
      - The offset budget left out IB mismatch through Vsg of M1, and 300 um2 followers give 0.48 mV.
      - serious
@@ -183,7 +184,8 @@ Review of the first cut
        reltol 1e-4 with no step limit, and ngspice keeps trtol at 1 for the XSPICE devices.
      - rows ``channel_decisions``, ``ripple_decisions`` and ``supply_decisions`` (wrong decisions
        in every segment, at zero). The same count and INT range at reltol 2.5e-5, run once at each
-       corner outside CI and recorded in doc/failures.rst.
+       corner outside CI on the schematic core and again on the extracted resized core, recorded
+       in doc/failures.rst.
    * - C2
      - CI took 73 min on 8 cores, about 540 CPU-minutes.
      - serious
@@ -233,6 +235,6 @@ Review of the first cut
      - The zero procedure bench takes each sample's zero at 1.8 V and 27 C and reads at both
        supply and temperature limits.
      - rows ``zero_residue_*``. Built. After three attempts at the sizes (flip, shunts, copies
-       and Ir flip at L = 20, followers at L = 4, cascodes at L = 2) all four are met at 200
-       samples on the schematic and the extracted core; at the 30 samples of CI on the extracted
-       core the hot row at x = 0 reads 2.01 and stays listed (doc/failures.rst).
+       and Ir flip at L = 20, followers at L = 4, cascodes at L = 2) and with the Ir halves dumped
+       into VRST, all four are met on the extracted core at the 30 samples of CI and at the 200 of
+       ``make mismatch`` (doc/failures.rst).

@@ -78,7 +78,7 @@ Residue of the stored zero at the temperature limits
    offset sigma fell from 0.37% to 0.29% of x (30 samples), the FVF phase margin rose from 60.8
    to 71.0 degrees (more gate capacitance on the dominant pole at Y), the smallest INT headroom at
    ss_1v60_0C moved from 162.6 to 164 mV (one 256-cycle segment at x = -5%), and the drawn core grew
-   from 96,152 to 155,370 um2.
+   from 96,152 to 155,372 um2 (155,075 um2 with the later switch rows).
 
    On the drawn core (extracted, parallel units merged) the same sizes first read -1.24, 1.97, 2.01
    and 1.97 at the 30 samples of CI, and -1.19, -1.92, 1.89 and 1.75 at 200: the hot row at x = 0
@@ -231,6 +231,13 @@ Wrong comparator decisions in long transients
    (96 at every corner), densities within 0.003 count of 256 and INT headroom within 1 mV
    (``benches/segment.spice``, schematic, run outside CI). The settings cost about 0.8 s of CPU a
    simulated cycle.
+
+   After the core was resized and the benches moved to its extracted netlist with merged units,
+   the check was made again once at each corner: a segment of 64 cycles at x = +5% gave the same
+   code (24), densities within 0.003 count of 256, the same packet and the same INT headroom at
+   reltol 2.5e-5 as at 1e-4, with no wrong decision (tt 97.024 and 97.022, ss 96.553 and 96.556,
+   ff 97.262 and 97.261; ``benches/segment.spice``, run outside CI, commit 13a268c). The tighter
+   setting cost 1.53 s of CPU a cycle against 1.09.
 
 Start-up from the supply ramp
    The first channel runs released RST 6 us after the start of the supply ramp. INT still sat at

@@ -35,56 +35,48 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit f0c2cfc on 2026-12-23
-(`signoff run` on both configurations), except the two rows marked `make core`, which come from
-one run of that target on the same layout. Those of signoff/woomet.toml come from the schematic:
-xschem netlists with junction areas and the estimated wire loads of
-`spice/woomet_channel.spice`. Those of signoff/core.toml come from the drawn core with its
-capacitance extracted. No real-number model exists yet. The worst of the three corners is given
-unless a corner is named, and the table of every CI run is in build/signoff/NAME/spec/table.md.
+The figures below come from the `.ci/run` in a clean clone of commit 0737373 on 2026-12-23
+(`signoff run` on both configurations), except the rows marked `make core`, which come from one
+run of that target on the same layout. In both configurations the input core is simulated from
+its drawn layout with the capacitance extracted; signoff/woomet.toml takes the extraction with the
+parallel units merged (build/layout/core_merged.spice), and the integrator, comparator, clock
+generator and test pairs from their xschem netlists, with junction areas and the estimated wire
+loads of `spice/woomet_channel.spice`. The source column says which. No real-number model exists
+yet. The worst of the three corners is given unless a corner is named, and the table of every CI
+run is in build/signoff/NAME/spec/table.md.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.58, 0.01, 0.25 | tt_1v80_27C | schematic |
-| the same | 2 counts of 256 | 0.39, 0.88, 1.15 | ss_1v60_0C | schematic |
-| the same | 2 counts of 256 | 1.30, 0.48, 0.15 | ff_2v00_85C | schematic |
-| wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | schematic |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 162.6 | ss_1v60_0C | schematic |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.15 and 0.01 (ss), 0.09 and 0.06 (ff) | ss_1v60_0C, ff_2v00_85C | schematic |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.366 | tt_1v80_27C | schematic |
-| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -1.51, -2.61 (missed), 2.33 (missed), 2.38 (missed) | tt_1v80_27C | schematic |
-| input-node movement, x = -5% to +5% | 0.5 mV | 0.0132 | ff_2v00_85C | schematic |
-| the same, core alone | 0.5 mV | 0.0130 | ff_2v00_85C | extracted (c) |
-| the same, core alone, `make core` | 0.5 mV | 0.0140 | ff_2v00_85C | extracted (rc) |
-| FVF phase margin, two-node return ratio | at least 55 deg | 60.8 | ss_1v60_0C | schematic |
-| the same, core alone | at least 55 deg | 61.5 | ss_1v60_0C | extracted (c) |
-| the same, core alone, `make core` | at least 55 deg | 61.5 | ss_1v60_0C | extracted (rc) |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.19 | tt_1v80_27C | schematic |
-| Ir against Iref/8 (R8) | 0.3 % | 0.049 | ss_1v60_0C | schematic |
-| PMOS flip ratio (R9) | 0.15 % | 0.013 | ss_1v60_0C | schematic |
-| VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | schematic |
-| VREF against VDD/2 (R7) | 30 mV | below 1e-9 | every corner | schematic |
-| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.98 | ff_2v00_85C | schematic |
+| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | tt_1v80_27C | extracted core, other blocks schematic |
+| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | ss_1v60_0C | the same |
+| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | ff_2v00_85C | the same |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | the same |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 (channel), 162.4 (ripple) | ss_1v60_0C | the same |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.08 and 0.02 (ss), 0.01 and 0.10 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.54 | tt_1v80_27C | the same |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.82 | ss_1v60_0C | the same |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | tt_1v80_27C | extracted core and test pairs |
+| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | tt_1v80_27C | the same |
+| input-node movement, x = -5% to +5% | 0.5 mV | 0.0056 | ff_2v00_85C | extracted (c) |
+| the same, `make core` | 0.5 mV | 0.0065 | ff_2v00_85C | extracted (rc) |
+| FVF phase margin, two-node return ratio | at least 55 deg | 71.3 | ss_1v60_0C | extracted (c) |
+| the same, `make core` | at least 55 deg | 71.2 | ss_1v60_0C | extracted (rc) |
+| Ir against Iref/8 (R8) | 0.3 % | 0.032 | ss_1v60_0C | extracted (c) |
+| PMOS flip ratio (R9) | 0.15 % | 0.012 | ss_1v60_0C | extracted (c) |
+| VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | extracted (c) |
+| VREF against VDD/2 (R7) | 30 mV | below 1e-8 | every corner | extracted (c) |
 | CLK rise to PHI2 rise (R7) | 40 ns | 31.9 | ss_1v60_0C | schematic |
 | PHI1 to PHI2 gap | at least 0 ns | 0.28 | ff_2v00_85C | schematic |
 | comparator decisions at +-1 mV | 0 errors | 0 | every corner | schematic |
 | select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C | schematic |
 | select switch off-current | 10 nA | 0.22 | ff_2v00_85C | schematic |
-| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.3075 to 0.3076 | every corner | schematic |
-| core area | | 96,152 um2 | | layout |
+| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | schematic |
+| core area | | 155,075 um2 | | layout |
 
-The density rows hold with a zero stored at the tester's 1.8 V and 27 C. Three rows of the zero
-procedure under mismatch miss, because the random offset of the core drifts with temperature
-(doc/failures.rst, first attempt). The model rows and the counter's bench and flow are not built
-yet. All of these are listed in `signoff/pending`.
-
-The drawn core also ran in the channel once, in a CI run with the core's layout key in
-signoff/woomet.toml and 128-cycle windows (clean clone, 2026-12-23, extracted capacitance). It made
-no wrong decision, and the bit-dependent charge read 0.33, 0.52 and 0.51 fC at tt, ss and ff, but
-the density row missed at ff_2v00_85C with 2.08 counts of 256 at x = -5%, and a channel cycle cost
-2.1 s of CPU instead of 0.8 s. The miss comes from the wiring on the outputs of the Ir sink and
-source, whose charge is shared with INT at each steering (doc/failures.rst). CI therefore still runs the channel on the core's schematic
-(`core_in_channel` in `signoff/pending`).
+The density rows hold with a zero stored at the tester's 1.8 V and 27 C, and the rows of the zero
+procedure under mismatch hold at the supply and temperature limits after three sizing attempts
+(doc/failures.rst). The model rows and the counter's bench and flow are not built yet; they and
+the other open items are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -93,6 +85,7 @@ source, whose charge is shared with INT at each steering (doc/failures.rst). CI 
 | input_buffer | xschem/input_buffer.sch | two flipped voltage followers, shunt copies, PMOS flip, subtraction into INT |
 | mirror_bank | xschem/mirror_bank.sch | bias from IBIAS, VCM replica, cascode biases, VREF, VRST, Ir sink and source with steering |
 | core | xschem/core.sch, layout/core.tcl | wrapper of input_buffer and mirror_bank, and its common-centroid layout in Magic Tcl |
+| core, extracted | layout/merge_parallel.py | the core's extraction with the parallel units of each device merged, which the channel benches run on |
 | integrator | xschem/integrator.sch | 5 pF cap_mim_m3_1 and the reset switch to VRST |
 | comparator | xschem/comparator.sch | StrongARM, SR latch, retiming latch, DAC steering gates |
 | clock_gen | xschem/clock_gen.sch | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
@@ -105,8 +98,13 @@ labels rather than drawn with wires (listed in `signoff/pending`).
 
 The core layout places every matched set common-centroid from single-finger units, with dummies at
 both ends of each array and a guard ring around each block. XS and XR run on wide metal from the
-pins to the follower sources. The script draws every device with the PDK's Magic generators and
-every wire itself, and `make layout` writes the GDS to build/layout.
+pins to the follower sources. The steering switches end the cascode rows of the Ir units, so that
+the Ir outputs stay inside their rows (6.2 and 7.6 fF of wiring capacitance). The script draws every device
+with the PDK's Magic generators and every wire itself. `make layout` writes the GDS to
+build/layout, extracts it with `signoff extract` and writes build/layout/core_merged.spice, in
+which units that share all four nets and their geometry are one instance and shorted dummies are
+dropped; it simulates as the unmerged extraction does at about half the CPU time. The core is
+155,070 um2. `make png` draws the picture below from the GDS with KLayout.
 
 ![core layout](doc/core_layout.png)
 
@@ -177,7 +175,8 @@ segment against the law, with no zero correction, and its wrong decisions and IN
 | `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples (`runs/mismatch.toml`) |
 | `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
 | `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
-| `make unit` | tests of the segment and zero-procedure measurements |
+| `make unit` | tests of the segment and zero-procedure measurements and of the merge of the extracted core |
+| `make png` | the layout picture of this README, from the GDS with KLayout |
 
 `make tester` and `make model` are not built yet and say so.
 
@@ -267,12 +266,15 @@ attempts led here (doc/failures.rst); the row at 1.6 V, 0 C and x = -5% keeps th
 
 ## Run time
 
-A channel segment from reset is about 302 simulated cycles. Alone on a core it costs about 0.8 s of
-CPU a cycle at tt_1v80_27C (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run,
-with 24 segments sharing 8 cores, the channel segments took 0.95 to 1.00 s a cycle at tt, 0.95 to
-1.00 at ss and 0.88 to 0.98 at ff. The aim of 0.4 s a cycle is missed after four settings were
-tried, and is listed as `cycle_time`.
+A channel segment from reset is about 302 simulated cycles. Alone on a core it costs about 1.1 s of
+CPU a cycle at tt_1v80_27C on the extracted core with merged units, and 0.8 s on the core's
+schematic (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run, with 20 segments
+sharing 8 cores, the channel, ripple and supply segments took 1.20 to 1.35 s a cycle. The aim of
+0.4 s a cycle is missed after four settings were tried, and is listed as `cycle_time`.
 
-The whole `.ci/run` in a clean clone took 16 minutes of wall time and 122 CPU-minutes on 8 cores
-(commit f0c2cfc, 2026-12-23), which `.ci/run` prints as its last line. Two earlier runs of the same
-benches took 16 and 19 minutes (124 and 145 CPU-minutes). On 2 cores that is 60 to 75 minutes. `make typ` took 4.7 minutes and 13.5 CPU-minutes, and `make core` 6.7 minutes and 25 CPU-minutes.
+The whole `.ci/run` in a clean clone took 21 minutes of wall time and 167 CPU-minutes on 8 cores
+(commit 0737373, 2026-12-23), which `.ci/run` prints as its last line. On 2 cores that is about
+85 minutes. The aim of 150 CPU-minutes is missed since the channel runs on the extracted core
+(122 CPU-minutes with the core's schematic, commit f0c2cfc) and is listed as `ci_cpu_time`.
+`make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
+(commit 13a268c).
