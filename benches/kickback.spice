@@ -45,7 +45,8 @@ xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen
 
 * The figure is a difference of two 16-cycle sums of about 10 pC of DAC traffic each. At the
 * channel's reltol of 1e-4 with a 2 ns step limit their integration error read as 0.3 to 3 fC a
-* cycle. At these settings it agrees within 0.04 fC with reltol 6.25e-6 at every corner.
+* cycle. At these settings it agreed within 0.04 fC with reltol 6.25e-6 at tt, ss and ff on the
+* core's schematic and at ss on its extraction (doc/failures.rst).
 .option reltol=2.5e-5
 
 .control

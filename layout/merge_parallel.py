@@ -52,7 +52,7 @@ def is_mos(model):
 
 
 def merge(text):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     dropped = 0
     for line in logical_lines(text):
         if not line.upper().startswith("X") or ".subckt" in line.lower():
