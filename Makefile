@@ -58,9 +58,9 @@ build/layout/core_merged.spice: build/layout/core.gds build/netlist/core.spice l
 png: build/layout/core.gds layout/core_png.py
 	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -r layout/core_png.py
 
+# make layout has extracted the core already; the rc run extracts it again with wire resistance.
 core: netlist layout
 	signoff run signoff/core.toml --only drc,lvs
-	signoff extract signoff/core.toml core
 	signoff sim runs/core_rc.toml input_node fvf_loop -j $(JOBS) --out build/core
 
 # QUICK LOOKS
