@@ -1,6 +1,8 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 PYTHON ?= /usr/bin/python3
+# The plots need matplotlib (PyPI), which the system Python lacks.
+PYTHON_PLOTS ?= python3
 XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
@@ -13,7 +15,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl layout png typ corners mismatch crossings unit test core tester model
+.PHONY: all netlist rtl layout png plots typ corners mismatch crossings unit test core tester model records counter counter_flow
 all: netlist rtl layout
 
 # NETLISTS
@@ -30,8 +32,8 @@ build/netlist/core.spice: xschem/input_buffer.sch xschem/mirror_bank.sch
 
 # LOGIC
 # The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
-# 260 (26 ripple periods) for the ripple segments and 64 for the supply current.
-BENCH_WINDOWS := 64 256 260
+# 260 (26 ripple periods) for the ripple segments, 64 for the supply current and 1024 for the tester.
+BENCH_WINDOWS := 64 256 260 1024
 rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv
@@ -41,6 +43,29 @@ build/rtl/window_counter.vvp: rtl/window_counter.sv
 build/rtl/window_counter_w%.vvp: rtl/window_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -P window_counter.WINDOW=$* -o $@ $<
+
+# COUNTER
+# The bench and the reset test write into COUNTER_OUT, which sign-off points at its own run folder.
+# The reset test also runs a gate netlist from Yosys, because the RTL's if statements hide an
+# unknown select.
+COUNTER_OUT ?= build/counter
+COUNTER_SOURCES := model/woomet_model.sv model/current_noise.sv rtl/window_counter.sv
+
+counter:
+	@mkdir -p $(COUNTER_OUT)
+	iverilog -g2012 -o $(COUNTER_OUT)/counter_bench.vvp benches/counter_bench.sv $(COUNTER_SOURCES)
+	vvp -n $(COUNTER_OUT)/counter_bench.vvp
+	yosys -q -p "read_verilog -sv rtl/window_counter.sv; chparam -set WINDOW 16 window_counter; \
+		synth -flatten -top window_counter; dffunmap; rename window_counter window_counter_gates; \
+		write_verilog -noattr $(COUNTER_OUT)/window_counter_gates.v"
+	iverilog -g2012 -o $(COUNTER_OUT)/counter_reset.vvp benches/counter_reset.sv rtl/window_counter.sv \
+		$(COUNTER_OUT)/window_counter_gates.v
+	vvp -n $(COUNTER_OUT)/counter_reset.vvp
+
+# The counter through the stock OpenROAD flow on sky130hd, with its slack at the slow and fast
+# Liberty corners.
+counter_flow:
+	bash flow/counter_flow.sh
 
 # LAYOUT
 # The channel benches run on the core's extracted capacitance, with parallel units merged.
@@ -54,9 +79,38 @@ build/layout/core_merged.spice: build/layout/core.gds build/netlist/core.spice l
 	signoff extract signoff/core.toml core --to build/layout
 	$(PYTHON) layout/merge_parallel.py build/layout/core.spice $@
 
-# The layout picture of the README, committed with its generator; not part of CI.
-png: build/layout/core.gds layout/core_png.py
+# PICTURES
+# The layout and schematic pictures of the README and the datasheet, committed with their
+# generators; not part of CI. xschem prints only through an X display, so the schematics are drawn
+# inside Xvfb (Debian's xvfb and xauth), and pngquant (Debian) cuts each to 16 colours to keep it
+# small. Each size keeps the smallest text readable.
+PNG_SIZE_input_buffer := 2600 950
+PNG_SIZE_mirror_bank := 3100 800
+PNG_SIZE_core := 1100 500
+PNG_SIZE_comparator := 2900 1500
+PNG_SIZE_clock_gen := 2200 1600
+PNG_SIZE_integrator := 1400 500
+PNG_SIZE_test_pairs := 3000 2000
+SCHEMATIC_PNGS := $(addprefix doc/schematic_,$(addsuffix .png,$(CELLS)))
+
+png: build/layout/core.gds layout/core_png.py $(SCHEMATIC_PNGS)
 	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -r layout/core_png.py
+
+doc/schematic_%.png: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(XSCHEM_HOME)
+	@rm -f $@
+	xvfb-run -a xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+		--command 'xschem print png $@ $(PNG_SIZE_$*); exit' $<
+	pngquant --force --strip 16 --output $@ $@
+	@test -s $@
+
+# The datasheet's plots from finished runs: the channel bench of a whole sign-off, the FVF loop at
+# every corner and make records.
+plots: doc/plots.py
+	rm -rf build/plots
+	signoff sim signoff/woomet.toml fvf_loop -j $(JOBS) --out build/plots
+	$(PYTHON_PLOTS) doc/plots.py --channel build/signoff/woomet/spec/channel \
+		--loop build/plots/spec/fvf_loop --records build/records/spec/records/$(TYPICAL)
 
 # make layout has extracted the core already; the rc run extracts it again with wire resistance.
 core: netlist layout
@@ -95,5 +149,19 @@ test: all unit
 		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-tester model:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# MODEL AND PRODUCTION TEST
+# Each prints the lines of its bench's log after the fitted parameters.
+model: all
+	rm -rf build/model
+	signoff sim signoff/woomet.toml model --corner $(TYPICAL) --out build/model
+	@sed -n '/^segment x/,$$p' build/model/spec/model/$(TYPICAL)/command.log
+
+tester: all
+	rm -rf build/tester
+	signoff sim runs/tester.toml tester --corner $(TYPICAL) --out build/tester
+	@grep -v ' = ' build/tester/spec/tester/$(TYPICAL)/command.log
+
+records: all
+	rm -rf build/records
+	signoff sim runs/records.toml records --corner $(TYPICAL) --out build/records
+	@cat build/records/spec/records/$(TYPICAL)/command.log

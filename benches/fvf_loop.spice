@@ -64,6 +64,7 @@ foreach side s r
   echo "loop_gain_db = $&loop_gain_db"
   echo "ugf_mhz = $&ugf_mhz"
   echo "phase_margin = $&phase_margin"
+  wrdata loop_{$side}.txt loop_mag loop_phase
   set ynode = xcore.yr
 end
 .endc

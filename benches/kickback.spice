@@ -57,5 +57,10 @@ meas tran charge_alternate integ i(vint) from=4.2u to=20.2u
 meas tran charge_pairs integ i(vint) from=24.2u to=40.2u
 let charge = abs(charge_alternate - charge_pairs) / 16 * 1e15
 echo "charge = $&charge"
+
+* The alternating pattern changes the bit 8 times more than the paired one, so the signed charge
+* a change is the difference over 8, for the channel model.
+let transition = (charge_alternate - charge_pairs) / 8 * 1e15
+echo "transition_charge = $&transition"
 .endc
 .end

@@ -5,223 +5,279 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VBN}
-C {opin.sym} -400 120 0 0 {name=p4 lab=VG}
-C {opin.sym} -400 160 0 0 {name=p5 lab=VCN}
-C {opin.sym} -400 200 0 0 {name=p6 lab=VCP}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=YR}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=INT}
-C {opin.sym} -400 320 0 0 {name=p9 lab=VREF}
-C {opin.sym} -400 360 0 0 {name=p10 lab=VRST}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=DSNK}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=DSNKB}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=DSRC}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=DSRCB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MBD L=20 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p15 lab=VBN}
-C {lab_pin.sym} -20 0 0 0 {name=p16 lab=VBN}
-C {lab_pin.sym} 20 30 0 1 {name=p17 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=p18 lab=VSS}
-T {1 uA bench current diode: 2 units} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MBP L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=p19 lab=VBP}
-C {lab_pin.sym} 380 0 0 0 {name=p20 lab=VBN}
-C {lab_pin.sym} 420 30 0 1 {name=p21 lab=VSS}
-C {lab_pin.sym} 420 0 0 1 {name=p22 lab=VSS}
-T {pfet bias 0.5 uA} 440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=8 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=p23 lab=VBP}
-C {lab_pin.sym} 780 0 0 0 {name=p24 lab=VBP}
-C {lab_pin.sym} 820 -30 0 1 {name=p25 lab=VDD}
-C {lab_pin.sym} 820 0 0 1 {name=p26 lab=VDD}
-T {pfet bias diode, 2 units} 840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RREP W=0.35 L=392 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=p27 lab=VDD}
-C {lab_pin.sym} 1200 30 0 0 {name=p28 lab=XREP}
-C {lab_pin.sym} 1180 0 0 0 {name=p29 lab=VSS}
-T {200 mV at 0.5 uA, tracks the bench current} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MR L=4 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=p30 lab=VG}
-C {lab_pin.sym} 1580 0 0 0 {name=p31 lab=VG}
-C {lab_pin.sym} 1620 -30 0 1 {name=p32 lab=XREP}
-C {lab_pin.sym} 1620 0 0 1 {name=p33 lab=VDD}
-T {replica: one unit of M1 at 0.5 uA} 1640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRS L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=p34 lab=VG}
-C {lab_pin.sym} 1980 0 0 0 {name=p35 lab=VBN}
-C {lab_pin.sym} 2020 30 0 1 {name=p36 lab=VSS}
-C {lab_pin.sym} 2020 0 0 1 {name=p37 lab=VSS}
-T {replica sink 0.5 uA} 2040 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPCN L=8 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 1 {name=p38 lab=VCN}
-C {lab_pin.sym} 2380 0 0 0 {name=p39 lab=VBP}
-C {lab_pin.sym} 2420 -30 0 1 {name=p40 lab=VDD}
-C {lab_pin.sym} 2420 0 0 1 {name=p41 lab=VDD}
-T {0.5 uA} 2440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MCND L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=p42 lab=VCN}
-C {lab_pin.sym} 2780 0 0 0 {name=p43 lab=VCN}
-C {lab_pin.sym} 2820 30 0 1 {name=p44 lab=NCN}
-C {lab_pin.sym} 2820 0 0 1 {name=p45 lab=VSS}
-T {cascode density, L = 2 like the cascodes it biases} 2840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RCN W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=p46 lab=NCN}
-C {lab_pin.sym} 0 330 0 0 {name=p47 lab=VSS}
-C {lab_pin.sym} -20 300 0 0 {name=p48 lab=VSS}
-T {sets every nfet drain near 0.2 V} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RCP W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 270 0 0 {name=p49 lab=VDD}
-C {lab_pin.sym} 400 330 0 0 {name=p50 lab=NCP}
-C {lab_pin.sym} 380 300 0 0 {name=p51 lab=VSS}
-T {sets every pfet drain near VDD - 0.2 V} 440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MCPD L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 330 0 1 {name=p52 lab=VCP}
-C {lab_pin.sym} 780 300 0 0 {name=p53 lab=VCP}
-C {lab_pin.sym} 820 270 0 1 {name=p54 lab=NCP}
-C {lab_pin.sym} 820 300 0 1 {name=p55 lab=VDD}
-T {pfet cascode density, L = 2 like the cascodes it biases} 840 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MCPS L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=p56 lab=VCP}
-C {lab_pin.sym} 1180 300 0 0 {name=p57 lab=VBN}
-C {lab_pin.sym} 1220 330 0 1 {name=p58 lab=VSS}
-C {lab_pin.sym} 1220 300 0 1 {name=p59 lab=VSS}
-T {0.5 uA} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MIS1 L=20 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=p60 lab=NI1}
-C {lab_pin.sym} 1580 300 0 0 {name=p61 lab=YR}
-C {lab_pin.sym} 1620 330 0 1 {name=p62 lab=VSS}
-C {lab_pin.sym} 1620 300 0 1 {name=p63 lab=VSS}
-T {1/8 of the reference shunt} 1640 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MICS1 L=2 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=p64 lab=ISNK}
-C {lab_pin.sym} 1980 300 0 0 {name=p65 lab=VCN}
-C {lab_pin.sym} 2020 330 0 1 {name=p66 lab=NI1}
-C {lab_pin.sym} 2020 300 0 1 {name=p67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MIS2 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=p68 lab=NI2}
-C {lab_pin.sym} 2380 300 0 0 {name=p69 lab=VBN}
-C {lab_pin.sym} 2420 330 0 1 {name=p70 lab=VSS}
-C {lab_pin.sym} 2420 300 0 1 {name=p71 lab=VSS}
-T {1/8 of IB} 2440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MICS2 L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 1 {name=p72 lab=ISNK}
-C {lab_pin.sym} 2780 300 0 0 {name=p73 lab=VCN}
-C {lab_pin.sym} 2820 330 0 1 {name=p74 lab=NI2}
-C {lab_pin.sym} 2820 300 0 1 {name=p75 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=p76 lab=INT}
-C {lab_pin.sym} -20 600 0 0 {name=p77 lab=DSNK}
-C {lab_pin.sym} 20 630 0 1 {name=p78 lab=ISNK}
-C {lab_pin.sym} 20 600 0 1 {name=p79 lab=VSS}
-T {steer to INT} 40 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MSN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=p80 lab=VRST}
-C {lab_pin.sym} 380 600 0 0 {name=p81 lab=DSNKB}
-C {lab_pin.sym} 420 630 0 1 {name=p82 lab=ISNK}
-C {lab_pin.sym} 420 600 0 1 {name=p83 lab=VSS}
-T {dump into VRST, which sits at INT's mid-point, so ISNK keeps its voltage} 440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MIR1 L=20 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=p84 lab=NJ1}
-C {lab_pin.sym} 780 600 0 0 {name=p85 lab=YR}
-C {lab_pin.sym} 820 630 0 1 {name=p86 lab=VSS}
-C {lab_pin.sym} 820 600 0 1 {name=p87 lab=VSS}
-T {1/8 of the reference shunt} 840 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MIRC1 L=2 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=p88 lab=FI}
-C {lab_pin.sym} 1180 600 0 0 {name=p89 lab=VCN}
-C {lab_pin.sym} 1220 630 0 1 {name=p90 lab=NJ1}
-C {lab_pin.sym} 1220 600 0 1 {name=p91 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MIR2 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=p92 lab=NJ2}
-C {lab_pin.sym} 1580 600 0 0 {name=p93 lab=VBN}
-C {lab_pin.sym} 1620 630 0 1 {name=p94 lab=VSS}
-C {lab_pin.sym} 1620 600 0 1 {name=p95 lab=VSS}
-T {1/8 of IB} 1640 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MIRC2 L=2 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=p96 lab=FI}
-C {lab_pin.sym} 1980 600 0 0 {name=p97 lab=VCN}
-C {lab_pin.sym} 2020 630 0 1 {name=p98 lab=NJ2}
-C {lab_pin.sym} 2020 600 0 1 {name=p99 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MI1 L=20 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 630 0 1 {name=p100 lab=PI1}
-C {lab_pin.sym} 2380 600 0 0 {name=p101 lab=FI}
-C {lab_pin.sym} 2420 570 0 1 {name=p102 lab=VDD}
-C {lab_pin.sym} 2420 600 0 1 {name=p103 lab=VDD}
-T {Ir flip: 1200 um2 at L = 20, so that Ir holds its gain after the stored zero} 2440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MIC1 L=2 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 630 0 1 {name=p104 lab=FI}
-C {lab_pin.sym} 2780 600 0 0 {name=p105 lab=VCP}
-C {lab_pin.sym} 2820 570 0 1 {name=p106 lab=PI1}
-C {lab_pin.sym} 2820 600 0 1 {name=p107 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MI2 L=20 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=p108 lab=PI2}
-C {lab_pin.sym} -20 900 0 0 {name=p109 lab=FI}
-C {lab_pin.sym} 20 870 0 1 {name=p110 lab=VDD}
-C {lab_pin.sym} 20 900 0 1 {name=p111 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MIC2 L=2 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 930 0 1 {name=p112 lab=ISRC}
-C {lab_pin.sym} 380 900 0 0 {name=p113 lab=VCP}
-C {lab_pin.sym} 420 870 0 1 {name=p114 lab=PI2}
-C {lab_pin.sym} 420 900 0 1 {name=p115 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MSP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 930 0 1 {name=p116 lab=INT}
-C {lab_pin.sym} 780 900 0 0 {name=p117 lab=DSRCB}
-C {lab_pin.sym} 820 870 0 1 {name=p118 lab=ISRC}
-C {lab_pin.sym} 820 900 0 1 {name=p119 lab=VDD}
-T {steer to INT} 840 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MSP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=p120 lab=VRST}
-C {lab_pin.sym} 1180 900 0 0 {name=p121 lab=DSRC}
-C {lab_pin.sym} 1220 870 0 1 {name=p122 lab=ISRC}
-C {lab_pin.sym} 1220 900 0 1 {name=p123 lab=VDD}
-T {dump into VRST, so ISRC keeps its voltage} 1240 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RV1 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 870 0 0 {name=p124 lab=VDD}
-C {lab_pin.sym} 1600 930 0 0 {name=p125 lab=VREF}
-C {lab_pin.sym} 1580 900 0 0 {name=p126 lab=VSS}
-T {0.5 uA divider} 1640 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=RV2 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 870 0 0 {name=p127 lab=VREF}
-C {lab_pin.sym} 2000 930 0 0 {name=p128 lab=VSS}
-C {lab_pin.sym} 1980 900 0 0 {name=p129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 900 0 0 {name=RM1 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 870 0 0 {name=p130 lab=VDD}
-C {lab_pin.sym} 2400 930 0 0 {name=p131 lab=VMID}
-C {lab_pin.sym} 2380 900 0 0 {name=p132 lab=VSS}
-T {own divider keeps VREF unloaded} 2440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 900 0 0 {name=RM2 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 870 0 0 {name=p133 lab=VMID}
-C {lab_pin.sym} 2800 930 0 0 {name=p134 lab=VSS}
-C {lab_pin.sym} 2780 900 0 0 {name=p135 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPRV L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=p136 lab=VGN}
-C {lab_pin.sym} -20 1200 0 0 {name=p137 lab=VBP}
-C {lab_pin.sym} 20 1170 0 1 {name=p138 lab=VDD}
-C {lab_pin.sym} 20 1200 0 1 {name=p139 lab=VDD}
-T {replica 0.25 uA} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MNRV L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=p140 lab=VGN}
-C {lab_pin.sym} 380 1200 0 0 {name=p141 lab=VGN}
-C {lab_pin.sym} 420 1230 0 1 {name=p142 lab=VMID}
-C {lab_pin.sym} 420 1200 0 1 {name=p143 lab=VSS}
-T {replica of the follower} 440 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MNKV L=20 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=p144 lab=VMID}
-C {lab_pin.sym} 780 1200 0 0 {name=p145 lab=VBN}
-C {lab_pin.sym} 820 1230 0 1 {name=p146 lab=VSS}
-C {lab_pin.sym} 820 1200 0 1 {name=p147 lab=VSS}
-T {takes the replica current back out of VMID} 840 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MNFV L=1 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=p148 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=p149 lab=VGN}
-C {lab_pin.sym} 1220 1230 0 1 {name=p150 lab=VRST}
-C {lab_pin.sym} 1220 1200 0 1 {name=p151 lab=VSS}
-T {follower: 12 units of the replica at 3 uA} 1240 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MNPD L=20 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=p152 lab=VRST}
-C {lab_pin.sym} 1580 1200 0 0 {name=p153 lab=VBN}
-C {lab_pin.sym} 1620 1230 0 1 {name=p154 lab=VSS}
-C {lab_pin.sym} 1620 1200 0 1 {name=p155 lab=VSS}
-T {follower bias 3 uA, twice the largest Idiff} 1640 1130 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -1000 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -200 0 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 -200 0 0 {name=p3 lab=VBN}
+C {opin.sym} 1380 -680 0 0 {name=p4 lab=VG}
+C {opin.sym} 780 -800 0 0 {name=p5 lab=VCN}
+C {opin.sym} 1080 -680 0 0 {name=p6 lab=VCP}
+C {ipin.sym} 2060 -60 0 0 {name=p7 lab=YR}
+C {iopin.sym} 2190 -520 0 1 {name=p8 lab=INT}
+C {opin.sym} 3920 -500 0 0 {name=p9 lab=VREF}
+C {opin.sym} 3120 -520 0 0 {name=p10 lab=VRST}
+C {ipin.sym} 2190 -420 0 0 {name=p11 lab=DSNK}
+C {ipin.sym} 2690 -420 0 1 {name=p12 lab=DSNKB}
+C {ipin.sym} 2690 -620 0 1 {name=p13 lab=DSRC}
+C {ipin.sym} 2190 -620 0 0 {name=p14 lab=DSRCB}
+T {BIAS FROM THE BENCH CURRENT} 100 -1070 0 0 0.3 0.3 {}
+T {STEERED Ir SINK AND SOURCE} 1750 -1070 0 0 0.3 0.3 {}
+T {VRST FOLLOWER AND VREF} 3040 -1070 0 0 0.3 0.3 {}
+N -200 -1000 3820 -1000 {lab=VDD}
+N -200 0 3820 0 {lab=VSS}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 120 -120 0 1 {name=MBD L=20 W=4 nf=1 mult=2 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 uA bench current
+diode: 2 units} 30 -145 0 1 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 380 -120 0 0 {name=MBP L=20 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pfet bias 0.5 uA} 470 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 420 -900 0 1 {name=MPB L=8 W=2 nf=1 mult=2 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet bias diode,
+2 units} 330 -925 0 1 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1300 -900 0 0 {name=RREP W=0.35 L=392 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 -900 0 0 {name=p15 lab=VSS}
+T {200 mV at 0.5 uA, tracks
+the bench current} 1400 -910 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -780 0 0 {name=MR L=4 W=27 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {replica: one unit of M1
+at 0.5 uA} 1370 -805 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -120 0 0 {name=MRS L=20 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 -120 0 0 {name=p16 lab=VBN}
+T {replica sink 0.5 uA} 1370 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 680 -900 0 0 {name=MPCN L=8 W=2 nf=1 mult=2 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.5 uA} 770 -925 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 680 -700 0 0 {name=MCND L=2 W=4.0 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode density, L = 2
+like the cascodes it biases} 770 -725 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 700 -600 0 0 {name=RCN W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 -600 0 0 {name=p17 lab=VSS}
+T {sets every nfet drain
+near 0.2 V} 800 -610 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1000 -900 0 0 {name=RCP W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 -900 0 0 {name=p18 lab=VSS}
+T {sets every pfet drain
+near VDD - 0.2 V} 1100 -910 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 980 -780 0 0 {name=MCPD L=2 W=4 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet cascode density, L = 2
+like the cascodes it biases} 1070 -805 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 980 -120 0 0 {name=MCPS L=20 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -120 0 0 {name=p19 lab=VBN}
+T {0.5 uA} 1070 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2270 -120 0 0 {name=MIS1 L=20 W=18 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/8 of the reference
+shunt} 2360 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2270 -240 0 0 {name=MICS1 L=2 W=6.0 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: one unit of MCKS,
+so the same drain voltage} 2360 -265 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2610 -120 0 1 {name=MIS2 L=20 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2630 -120 0 1 {name=p20 lab=VBN}
+T {1/8 of IB} 2720 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2610 -240 0 1 {name=MICS2 L=2 W=4.0 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2630 -240 0 1 {name=p21 lab=VCN}
+T {cascode: one unit of MCBS,
+so the same drain voltage} 2720 -265 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2270 -420 0 0 {name=MSN1 L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steer to INT} 2360 -445 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 2610 -420 0 1 {name=MSN2 L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dump into VRST, which sits
+at INT's mid-point, so ISNK
+keeps its voltage} 2780 -445 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1970 -120 0 1 {name=MIR1 L=20 W=18 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/8 of the reference shunt} 2010 -150 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1970 -240 0 1 {name=MIRC1 L=2 W=6.0 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: one unit of MCKS,
+so the same drain voltage} 2010 -225 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1630 -120 0 0 {name=MIR2 L=20 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1610 -120 0 0 {name=p22 lab=VBN}
+T {1/8 of IB} 1720 -145 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 1630 -240 0 0 {name=MIRC2 L=2 W=4.0 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1610 -240 0 0 {name=p23 lab=VCN}
+T {cascode: one unit of MCBS,
+so the same drain voltage} 1720 -265 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1970 -900 0 1 {name=MI1 L=20 W=60 nf=4 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Ir flip: 1200 um2 at L = 20,
+so that Ir holds its gain
+after the stored zero} 1880 -925 0 1 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 1970 -780 0 1 {name=MIC1 L=2 W=4 nf=1 mult=3 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1990 -780 0 1 {name=p24 lab=VCP}
+T {flip cascode, L = 2} 1880 -805 0 1 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 2270 -900 0 0 {name=MI2 L=20 W=60 nf=4 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Ir flip output} 2360 -925 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 2270 -780 0 0 {name=MIC2 L=2 W=4 nf=1 mult=3 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2250 -780 0 0 {name=p25 lab=VCP}
+T {flip cascode, L = 2} 2360 -805 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 2270 -620 0 0 {name=MSP1 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {steer to INT} 2360 -645 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 2610 -620 0 1 {name=MSP2 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dump into VRST, so ISRC
+keeps its voltage} 2780 -645 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 3820 -560 0 0 {name=RV1 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3800 -560 0 0 {name=p26 lab=VSS}
+T {0.5 uA divider} 3920 -585 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 3820 -440 0 0 {name=RV2 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3800 -440 0 0 {name=p27 lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 3600 -560 0 0 {name=RM1 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3580 -560 0 0 {name=p28 lab=VSS}
+T {own divider keeps
+VREF unloaded} 3615 -395 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 3600 -440 0 0 {name=RM2 W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3580 -440 0 0 {name=p29 lab=VSS}
+
+C {sky130_fd_pr/pfet3_01v8.sym} 3300 -760 0 0 {name=MPRV L=8 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 -760 0 0 {name=p30 lab=VBP}
+T {replica 0.25 uA} 3390 -785 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3300 -600 0 0 {name=MNRV L=1 W=4 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of the follower} 3415 -625 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 3300 -420 0 0 {name=MNKV L=20 W=2.2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 -420 0 0 {name=p31 lab=VBN}
+T {takes the replica current
+back out of VMID} 3390 -445 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3060 -600 0 1 {name=MNFV L=1 W=4 nf=1 mult=12 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower: 12 units of
+the replica at 3 uA} 3100 -690 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet3_01v8.sym} 3060 -440 0 1 {name=MNPD L=20 W=4 nf=1 mult=6 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 -440 0 1 {name=p32 lab=VBN}
+T {follower bias 3 uA, twice
+the largest Idiff} 3055 -395 0 0 0.2 0.2 {}
+
+N 0 -200 100 -200 {lab=VBN}
+N 100 -200 100 -150 {lab=VBN}
+N 100 -180 160 -180 {lab=VBN}
+N 160 -180 160 -120 {lab=VBN}
+N 140 -120 360 -120 {lab=VBN}
+N 100 -90 100 0 {lab=VSS}
+N 400 -90 400 0 {lab=VSS}
+N 400 -1000 400 -930 {lab=VDD}
+N 400 -870 400 -150 {lab=VBP}
+N 400 -840 460 -840 {lab=VBP}
+N 460 -840 460 -900 {lab=VBP}
+N 440 -900 660 -900 {lab=VBP}
+C {lab_pin.sym} 400 -500 0 1 {name=p33 lab=VBP}
+N 700 -1000 700 -930 {lab=VDD}
+N 700 -870 700 -730 {lab=VCN}
+N 700 -800 780 -800 {lab=VCN}
+N 660 -700 640 -700 {lab=VCN}
+N 640 -700 640 -760 {lab=VCN}
+N 640 -760 700 -760 {lab=VCN}
+N 700 -670 700 -630 {lab=NCN}
+C {lab_pin.sym} 700 -650 0 0 {name=p34 lab=NCN}
+N 700 -570 700 0 {lab=VSS}
+N 1000 -1000 1000 -930 {lab=VDD}
+N 1000 -870 1000 -810 {lab=NCP}
+C {lab_pin.sym} 1000 -840 0 0 {name=p35 lab=NCP}
+N 960 -780 940 -780 {lab=VCP}
+N 940 -780 940 -720 {lab=VCP}
+N 940 -720 1000 -720 {lab=VCP}
+N 1000 -750 1000 -150 {lab=VCP}
+N 1000 -680 1080 -680 {lab=VCP}
+N 1000 -90 1000 0 {lab=VSS}
+N 1300 -1000 1300 -930 {lab=VDD}
+N 1300 -870 1300 -810 {lab=XREP}
+C {lab_pin.sym} 1300 -840 0 0 {name=p36 lab=XREP}
+N 1260 -780 1240 -780 {lab=VG}
+N 1240 -780 1240 -720 {lab=VG}
+N 1240 -720 1300 -720 {lab=VG}
+N 1300 -750 1300 -150 {lab=VG}
+N 1300 -680 1380 -680 {lab=VG}
+N 1300 -90 1300 0 {lab=VSS}
+N 1950 -1000 1950 -930 {lab=VDD}
+N 2290 -1000 2290 -930 {lab=VDD}
+N 1950 -870 1950 -810 {lab=PI1}
+C {lab_pin.sym} 1950 -840 0 1 {name=p37 lab=PI1}
+N 2290 -870 2290 -810 {lab=PI2}
+C {lab_pin.sym} 2290 -840 0 0 {name=p38 lab=PI2}
+N 1990 -900 2250 -900 {lab=FI}
+N 2120 -900 2120 -700 {lab=FI}
+N 1950 -700 2120 -700 {lab=FI}
+N 1950 -750 1950 -270 {lab=FI}
+N 2290 -750 2290 -650 {lab=ISRC}
+N 2290 -700 2590 -700 {lab=ISRC}
+N 2590 -700 2590 -650 {lab=ISRC}
+C {lab_wire.sym} 2490 -700 0 0 {name=p39 lab=ISRC}
+N 2190 -620 2250 -620 {lab=DSRCB}
+N 2630 -620 2690 -620 {lab=DSRC}
+N 2290 -590 2290 -450 {lab=INT}
+N 2290 -520 2190 -520 {lab=INT}
+N 2590 -590 2590 -450 {lab=VRST}
+N 2590 -520 3040 -520 {lab=VRST}
+N 2190 -420 2250 -420 {lab=DSNK}
+N 2630 -420 2690 -420 {lab=DSNKB}
+N 2290 -390 2290 -270 {lab=ISNK}
+N 2590 -390 2590 -270 {lab=ISNK}
+N 2290 -330 2590 -330 {lab=ISNK}
+C {lab_wire.sym} 2490 -330 0 0 {name=p40 lab=ISNK}
+N 2290 -210 2290 -150 {lab=NI1}
+C {lab_pin.sym} 2290 -180 0 0 {name=p41 lab=NI1}
+N 2590 -210 2590 -150 {lab=NI2}
+C {lab_pin.sym} 2590 -180 0 1 {name=p42 lab=NI2}
+N 2290 -90 2290 0 {lab=VSS}
+N 2590 -90 2590 0 {lab=VSS}
+N 1650 -330 1950 -330 {lab=FI}
+N 1650 -330 1650 -270 {lab=FI}
+C {lab_wire.sym} 1800 -330 0 0 {name=p43 lab=FI}
+N 1990 -240 2250 -240 {lab=VCN}
+C {lab_wire.sym} 2190 -240 0 0 {name=p44 lab=VCN}
+N 1990 -120 2250 -120 {lab=YR}
+N 2120 -120 2120 -60 {lab=YR}
+N 2060 -60 2120 -60 {lab=YR}
+N 1650 -210 1650 -150 {lab=NJ2}
+C {lab_pin.sym} 1650 -180 0 0 {name=p45 lab=NJ2}
+N 1950 -210 1950 -150 {lab=NJ1}
+C {lab_pin.sym} 1950 -180 0 1 {name=p46 lab=NJ1}
+N 1650 -90 1650 0 {lab=VSS}
+N 1950 -90 1950 0 {lab=VSS}
+N 3040 -1000 3040 -630 {lab=VDD}
+N 3040 -570 3040 -470 {lab=VRST}
+N 3040 -520 3120 -520 {lab=VRST}
+N 3040 -410 3040 0 {lab=VSS}
+N 3320 -1000 3320 -790 {lab=VDD}
+N 3320 -730 3320 -630 {lab=VGN}
+N 3320 -680 3240 -680 {lab=VGN}
+N 3240 -680 3240 -600 {lab=VGN}
+N 3080 -600 3280 -600 {lab=VGN}
+C {lab_wire.sym} 3200 -600 0 0 {name=p47 lab=VGN}
+N 3320 -570 3320 -450 {lab=VMID}
+N 3320 -500 3600 -500 {lab=VMID}
+C {lab_wire.sym} 3520 -500 0 0 {name=p48 lab=VMID}
+N 3320 -390 3320 0 {lab=VSS}
+N 3600 -1000 3600 -590 {lab=VDD}
+N 3600 -530 3600 -470 {lab=VMID}
+N 3600 -410 3600 0 {lab=VSS}
+N 3820 -1000 3820 -590 {lab=VDD}
+N 3820 -530 3820 -470 {lab=VREF}
+N 3820 -500 3920 -500 {lab=VREF}
+N 3820 -410 3820 0 {lab=VSS}
