@@ -104,12 +104,14 @@ doc/schematic_%.png: xschem/%.sch $(wildcard xschem/*.sym)
 	pngquant --force --strip 16 --output $@ $@
 	@test -s $@
 
-# The datasheet's plots from finished runs: the channel bench of a whole sign-off, the FVF loop at
-# every corner and make records.
+# The datasheet's plots from finished runs: the channel bench of a whole sign-off (CHANNEL_RUN), the
+# FVF loop at every corner and make records.
+CHANNEL_RUN ?= build/signoff/woomet/spec/channel
+
 plots: doc/plots.py
 	rm -rf build/plots
 	signoff sim signoff/woomet.toml fvf_loop -j $(JOBS) --out build/plots
-	$(PYTHON_PLOTS) doc/plots.py --channel build/signoff/woomet/spec/channel \
+	$(PYTHON_PLOTS) doc/plots.py --channel $(CHANNEL_RUN) \
 		--loop build/plots/spec/fvf_loop --records build/records/spec/records/$(TYPICAL)
 
 # make layout has extracted the core already; the rc run extracts it again with wire resistance.

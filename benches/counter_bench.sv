@@ -1,3 +1,4 @@
+// Self-checking testbench of the window counter, alone and inside the channel model.
 `timescale 1ns/1ps
 
 // RTL CASES OF ONE WINDOW LENGTH

@@ -1,3 +1,4 @@
+// Reset test of the window counter on its RTL and on a gate netlist.
 `timescale 1ns/1ps
 
 // ONE RESET SEQUENCE ON THE RTL AND ITS GATES

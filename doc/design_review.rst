@@ -43,8 +43,12 @@ Findings on the plan
      - serious
      - RST clears the counter and the window opens on the first CLK rise after it. A TEST change
        restarts the window and withholds VALID for one window.
-     - the channel runs use RST and the counter's VALID (built); counter bench with mid-window RST
-       and TEST changes, and the Icarus reset test, not yet built.
+     - the channel runs use RST and the counter's VALID; row ``counter_bench`` (RTL and model
+       cases with RST and each TEST pin toggled mid-window, VALID withheld after a TEST change,
+       codes against a reference count) and row ``counter_reset`` (Icarus, RTL and gate netlist,
+       unknown outputs after reset). Built. The bench showed that RST must span three CLK rises
+       and that a window ending within two rises of a TEST change still carries the old mode;
+       both are in the datasheet.
    * - R4
      - The counter stood outside the transistor runs.
      - serious
@@ -98,7 +102,9 @@ Findings on the plan
      - Comparing model and transistors after zero correction adds up to 1 count of quantization.
      - minor
      - The model is compared on raw densities from the same reset state.
-     - row ``model_agreement``, not yet built.
+     - row ``model_agreement``: the model bench runs the fitted model and three transistor
+       segments from reset at x = -5%, 0 and +5%, each density taken as count plus residue.
+       Built.
    * - R13
      - The run estimates came to 40 to 80 minutes a landing.
      - minor
@@ -204,9 +210,11 @@ Review of the first cut
    * - C5
      - The schematics were written by Python generators as unwired lists of devices and labels.
      - minor
-     - The .sch files are the sources, and the generators are gone. The netlists were compared
-       before and after and are equal. Redrawing each leaf with wires is still open.
-     - listed as ``schematics_drawn`` in signoff/pending.
+     - The .sch files are the sources, and the generators are gone. Every leaf is redrawn with
+       wires (devices placed by function, labels only for supplies, biases and nets that leave
+       the page).
+     - the netlist of each redrawn leaf is byte-identical to the one before, and LVS of the core
+       still matches (commit ec31191). Built.
    * - C6
      - The README's two commands both ran the tests.
      - minor

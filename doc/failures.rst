@@ -297,3 +297,15 @@ Second transient in one ngspice process
    The Icarus side of d_cosim starts once a process, so a second ``tran`` after ``reset`` read a
    code of 0 and no VALID. Each segment of the channel and ripple benches is now its own ngspice
    process.
+
+OpenSTA stopped at the signed CODE port
+   In the first pass of the stock OpenROAD flow, OpenSTA's Verilog reader stopped at the counter's
+   signed ``code`` port (STA-0171). A synthesis hook (flow/counter/plain_ports.tcl) now renames the
+   RTL and wraps it in a top of the same name with plain ports
+   (flow/counter/window_counter_ports.v), so the RTL itself is unchanged.
+
+Reset shorter than the TEST synchroniser
+   The reset test on the gate netlist showed unknown outputs after an RST of one CLK rise from
+   power-up. The TEST synchroniser has no reset, so its three stages must be clocked before a
+   change can be judged. RST must span three CLK rises, or follow three free-running ones; the
+   reset test and the datasheet hold to that, and the RTL is unchanged.

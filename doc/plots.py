@@ -110,7 +110,7 @@ def noise_plot(record, target):
     low, high = min(codes), max(codes)
     edges = [100 * ((code - 0.5) / WINDOW) / (8 - (code - 0.5) / WINDOW) for code in range(low, high + 2)]
     axes.hist(values, bins=edges, color="steelblue")
-    axes.set_xlabel("x read from one 8192-cycle window (%)")
+    axes.set_xlabel("x read from one 8192-cycle window, before zero correction (%)")
     axes.set_ylabel("windows")
     figure.tight_layout()
     figure.savefig(target)

@@ -35,15 +35,18 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit 0737373 on 2026-12-23
-(`signoff run` on both configurations), except the rows marked `make core`, which come from one
-run of that target on the same layout. In both configurations the input core is simulated from
-its drawn layout with the capacitance extracted; signoff/woomet.toml takes the extraction with the
-parallel units merged (build/layout/core_merged.spice), and the integrator, comparator, clock
-generator and test pairs from their xschem netlists, with junction areas and the estimated wire
-loads of `spice/woomet_channel.spice`. The source column says which. No real-number model exists
-yet. The worst of the three corners is given unless a corner is named, and the table of every CI
-run is in build/signoff/NAME/spec/table.md.
+The transistor figures below come from the `.ci/run` in a clean clone of commit 0737373 on
+2026-12-23 (`signoff run` on both configurations), except the rows marked `make core`, which come
+from one run of that target on the same layout. The circuits have not changed since: the leaves
+were redrawn with wires in commit ec31191, and every leaf's netlist stayed byte-identical. In both
+configurations the input core is simulated from its drawn layout with the capacitance extracted;
+signoff/woomet.toml takes the extraction with the parallel units merged
+(build/layout/core_merged.spice), and the integrator, comparator, clock generator and test pairs
+from their xschem netlists, with junction areas and the estimated wire loads of
+`spice/woomet_channel.spice`. The model and counter rows come from `make model`, `make records`
+and `signoff sim` of the counter benches on commit ec31191. The source column says which. The
+worst of the three corners is given unless a corner is named, and the table of every CI run is in
+build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -73,10 +76,18 @@ run is in build/signoff/NAME/spec/table.md.
 | gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | schematic |
 | core area | | 155,075 um2 | | layout |
 
+| model against transistors, x = -5%, 0, +5%, 256-cycle segments from reset | 1 count of 256 | 0.285 | tt_1v80_27C | model and extracted core |
+| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.24 | tt_1v80_27C | model |
+| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30725 | tt_1v80_27C | model |
+| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0043 | tt_1v80_27C | model, estimate from .noise |
+| counter bench failures, RTL at windows of 16 to 8192 and the model at 256 and 8192 | 0 | 0 | no corner | Icarus |
+| unknown counter outputs after reset, RTL and gates | 0 | 0 | no corner | Icarus |
+| counter setup and hold slack, 5% derate | at least 0 ns | 496.3 and 0.19 | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed |
+| routing, DRC, antenna and electrical violations of the counter | 0 | 0 | | routed |
+
 The density rows hold with a zero stored at the tester's 1.8 V and 27 C, and the rows of the zero
 procedure under mismatch hold at the supply and temperature limits after three sizing attempts
-(doc/failures.rst). The model rows and the counter's bench and flow are not built yet; they and
-the other open items are listed in `signoff/pending`.
+(doc/failures.rst). What is still open is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -91,10 +102,13 @@ the other open items are listed in `signoff/pending`.
 | clock_gen | xschem/clock_gen.sch | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
 | test_pairs | xschem/test_pairs.sch | res_high_po zero and gain pairs, eight select switches, TEST decode |
 | woomet_channel | spice/woomet_channel.spice | the channel above the leaves, with wire loads and the counter |
-| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 256 or 260 in the benches) |
+| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 256, 260 or 1024 in the benches) |
+| window counter flow | flow/counter_flow.sh, flow/counter/ | the counter through the stock OpenROAD flow on sky130hd |
+| channel model | model/woomet_model.sv, model/current_noise.sv | real-number SystemVerilog model of the channel, with the counter's RTL inside |
 
-The .sch files are the sources of the schematics. The leaves are still placed as devices with net
-labels rather than drawn with wires (listed in `signoff/pending`).
+The .sch files are the sources of the schematics. Each leaf is drawn with wires, and its netlist
+was compared device by device with the one before the redraw (byte-identical). `make png` prints
+the schematics to doc/schematic_CELL.png, which doc/datasheet.md shows.
 
 The core layout places every matched set common-centroid from single-finger units, with dummies at
 both ends of each array and a guard ring around each block. XS and XR run on wide metal from the
@@ -137,8 +151,14 @@ dropped; it simulates as the unmerged extraction does at about half the CPU time
    is this count minus the stored zero, expected 0.3077 of full scale.
 5. In use, with both TEST pins low, a reading is the count minus the stored zero.
 
-The tester runs at 1.8 V and 27 C. A change of a TEST pin outside reset restarts the window and
-withholds VALID for one window.
+The tester runs at 1.8 V and 27 C. RST must span at least three CLK rises, because the TEST
+synchroniser has no reset. A change of a TEST pin outside reset restarts the window and withholds
+VALID for one window; a VALID within two CLK rises of the change still belongs to the old mode.
+
+`make tester` (commit ec31191, tt_1v80_27C) stored a zero of 0.0 and a gain count of 312 from
+1024-cycle windows on transistors, a gain density of 0.30469 after the zero, and read x = +5% as
++4.972%. The model with the product's 8192-cycle window stored -15.0 and 2502 (0.30725) and read
++4.984%. doc/datasheet.md has the table.
 
 ## How the channel is measured
 
@@ -154,6 +174,29 @@ against the 0.3 V that the cascoded sink and source need.
 The density rows run the production test: the zero pair straight and crossed at 1.8 V and 27 C
 with the corner's process, then the sensor at x = -5%, 0 and +5% at the corner's supply and
 temperature, each reading less that one stored zero (`benches/channel.py`, `benches/segment.spice`).
+
+## Channel model
+
+model/woomet_model.sv is a real-number SystemVerilog model of the channel, one update a clock
+period, with the counter's RTL inside. Its equations are those of the architecture: follower
+inputs behind R_IN, the subtraction COPY_GAIN (FLIP Iref - Is), Ir = Iref/8 with its sink and
+source ratios and their conductance at INT, the integrator with the bit-change charge, and a
+seeded noise current from the core's .noise spectrum. `make model` fits every parameter from
+block runs at tt_1v80_27C on the corner's cells (benches/model.py), runs the model and three
+transistor segments from reset, and prints both. The model and the transistors agreed within
+0.285 count of 256 (make model on commit ec31191). doc/datasheet.md lists the fitted parameters.
+`make records` runs what is too long for CI on the model.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that sign-off applies to a copy, and each must fail its row.
+
+| patch | slip | caught by |
+|---|---|---|
+| core_missing_via.patch | one shunt-copy unit of the core layout loses its drain via | LVS, signoff/core.toml |
+| clock_delay_length.patch | the PHI1 delay resistor drawn 120 um long instead of 80 | row `evaluate_window` |
+| gain_pair_missing_unit.patch | the gain pair's sensor string drawn with 25 units instead of 26, which moves the model's gain count | row `model_gain` |
+| counter_valid_after_test.patch | a TEST change restarts the window but no longer withholds VALID | row `counter_bench` |
 
 ## Running it
 
@@ -175,13 +218,20 @@ segment against the law, with no zero correction, and its wrong decisions and IN
 | `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples (`runs/mismatch.toml`) |
 | `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
 | `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
-| `make unit` | tests of the segment and zero-procedure measurements and of the merge of the extracted core |
+| `make unit` | tests of the segment and zero-procedure measurements, the model and its fit, and the merge of the extracted core |
 | `make png` | the layout picture of this README, from the GDS with KLayout |
 
-`make tester` and `make model` are not built yet and say so.
+| `make model` | fits the channel model at tt_1v80_27C and compares it with three transistor segments |
+| `make records` | the model's linearity from -9% to +11% of x and two records of 1024 windows (`runs/records.toml`) |
+| `make tester` | the production test on transistors (1024-cycle windows) and on the model (8192) (`runs/tester.toml`) |
+| `make counter` | the counter bench and the reset test in Icarus |
+| `make counter_flow` | the counter through the stock OpenROAD flow, with slack and violations |
+| `make plots` | the datasheet's plots, from a finished sign-off and `make records` |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
-as well as xschem, ngspice with d_cosim, Icarus Verilog, Magic and the SKY130 PDK. Sign-off runs
+as well as xschem, ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+(`FLOW_HOME`, /opt/orfs/flow when unset), Magic and the SKY130 PDK. `make png` also needs xvfb
+and pngquant from Debian, and `make plots` matplotlib from PyPI. Sign-off runs
 `signoff run` on each configuration in `signoff/`: `woomet.toml` (kind models, the channel and its
 blocks) and `core.toml` (kind analog, the drawn core). Only a last line of SIGNOFF PASS is signed
 off. Until every row is met, the last line is SIGNOFF OPEN, and `signoff/pending` lists what is
@@ -278,3 +328,6 @@ The whole `.ci/run` in a clean clone took 21 minutes of wall time and 167 CPU-mi
 (122 CPU-minutes with the core's schematic, commit f0c2cfc) and is listed as `ci_cpu_time`.
 `make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
 (commit 13a268c).
+On commit ec31191, with the three targets sharing the 8 cores, `make model` took 7 minutes of wall
+time, `make records` 12 and `make tester` 24. The counter bench and reset test take
+about 13 s, and the counter's flow about 80 s of wall time and 1.7 CPU-minutes.

@@ -1,0 +1,316 @@
+# Woomet readout channel
+
+Woomet converts the resistance ratio of a piezoresistive pressure sensor and a matched reference
+resistor into a signed pulse count. It is analog IP for an implantable blood-pressure sensor chip,
+on SKY130 1.8 V devices. Both resistors hang from VDD into a flipped-voltage-follower buffer that
+holds their bottoms at VDD - 200 mV and forms the difference current Iref - Is. A first-order
+charge-balancing modulator answers it with packets of Ir = Iref/8, so the pulse density is a pure
+resistance ratio:
+
+    D = (N1 - N0) / N = 8x / (1 + x),   x = dR / R0
+
+A SystemVerilog window counter turns the bitstream into a two's-complement code every 8192 clock
+cycles. The channel contains the input core (buffer and mirror bank, drawn in Magic), a 5 pF MIM
+integrator, a StrongARM comparator with a retiming latch, a non-overlap clock generator, the
+on-chip test pairs and the counter.
+
+## How it is used
+
+- Connect the sensor and the reference resistor from VDD to SENSE and REF. Both are nominally
+  20 kOhm with one temperature coefficient, and each pin sees about 5 pF of pad and lead.
+- Feed 1 uA into IBIAS and a 1 MHz clock into CLK. The counter's CLK must come through a buffer,
+  because its timing assumes a buf_2 drive and the cells allow 1.5 ns transitions.
+- Hold RST high for at least three CLK rises after power-up. RST parks the DAC, ties INT to VRST
+  and clears the counter, and the first window opens on the first CLK rise after RST falls.
+- Read CODE on each VALID strobe, once every 8192 cycles (8.192 ms). A reading is
+  D = (CODE - Z) / 8192, with Z the zero stored at production test, and x = D / (8 - D).
+- A change of TEST_ZERO or TEST_GAIN restarts the window and withholds VALID for one window. A
+  VALID within two CLK rises of a pin change still belongs to the old mode, because the pins pass
+  a two-stage synchroniser, so the first VALID after a change must not be taken.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.6 to 2.0 V; the sensor and reference tops sit on VDD |
+| SENSE, REF | in | bottoms of the sensor and reference resistors |
+| IBIAS | in | 1 uA bench current into a diode-connected NMOS |
+| CLK | in | 1 MHz |
+| RST | in | high parks the DAC, ties INT to VRST and clears the counter |
+| TEST_ZERO, TEST_GAIN | in | test mode, table below |
+| BIT | out | retimed bitstream, one bit a period |
+| CODE[14:0], VALID | out | window count in two's complement, and its one-cycle strobe |
+
+| TEST_ZERO | TEST_GAIN | on the buffer inputs |
+|---|---|---|
+| 0 | 0 | external sensor and reference |
+| 1 | 0 | zero pair |
+| 1 | 1 | zero pair, crossed |
+| 0 | 1 | gain pair, 26:25 units (D = 0.3077) |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.6 to 2.0 V |
+| temperature | 0 to 85 C |
+| clock | 1 MHz, any duty, 5 ns edges through 50 ohm in the benches |
+| bias current | 1 uA |
+| sensor and reference | 20 kOhm nominal, matched, one temperature coefficient |
+| sensor range | x = -5% to +5% judged in sign-off; about -9% to +11% usable at ss_1v60_0C by the integrator window budget, not run in CI |
+
+## Performance
+
+Every figure names the run that made it and its source. The runs are:
+
+- **CI 0737373**: `.ci/run` in a clean clone of commit 0737373 on 2026-12-23, `signoff run` on
+  signoff/woomet.toml and signoff/core.toml. The input core is simulated from its extracted
+  capacitance (build/layout/core_merged.spice), and the other blocks from their schematics with
+  junction areas and estimated wire loads. The circuits are unchanged since. The schematics were
+  redrawn with wires in commit ec31191, and every leaf's netlist stayed byte-identical.
+- **make core 13a268c**: `make core` on commit 13a268c, the core extracted with wire resistance.
+- **make mismatch 13a268c**: `make mismatch` on commit 13a268c, 200 fixed-seed samples.
+- **make model ec31191**, **make records ec31191**, **make tester ec31191**: those targets on
+  commit ec31191, model fitted at tt_1v80_27C from block runs on the extracted core.
+- **counter ec31191**: `signoff sim signoff/woomet.toml counter counter_flow` on commit ec31191.
+
+Each corner name gives process, supply and temperature. ss_1v60_0C also carries high resistors
+and capacitors, and ff_2v00_85C low ones.
+
+### Rows of the specification
+
+| row | limit | figure | margin | corner | source | run |
+|---|---|---|---|---|---|---|
+| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | 1.38 | tt_1v80_27C | extracted core, other blocks schematic | CI 0737373 |
+| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | 0.95 | ss_1v60_0C | the same | CI 0737373 |
+| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | 0.81 | ff_2v00_85C | the same | CI 0737373 |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 0737373 |
+| the same, 200 samples | 0.5 % of x | 0.264 | 0.236 | tt_1v80_27C | the same | make mismatch 13a268c |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ff_2v00_85C | extracted core, other blocks schematic | CI 0737373 |
+| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 0737373 |
+| the same, with wire resistance | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
+| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 0737373 |
+| the same, with wire resistance | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
+| supply current, sensor excitation included | 55 uA | 44.54 | 10.46 | tt_1v80_27C | extracted core, other blocks schematic | CI 0737373 |
+| model against transistors | 1 count of 256 | 0.285 | 0.715 | tt_1v80_27C | model and extracted core | make model ec31191 |
+| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0043 | 0.0057 | tt_1v80_27C | model, noise estimated from .noise | make model ec31191 |
+| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | counter ec31191 |
+| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | counter ec31191 |
+| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | counter ec31191 |
+| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | counter ec31191 |
+| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | counter ec31191 |
+
+The density figure is given for each of x = -5%, 0 and +5%, and the margin is that of the worst.
+Each density is the count of a 256-cycle segment from reset plus its integrator residue, less one
+zero stored at 1.8 V and 27 C from the zero pair straight and crossed on the same die.
+
+### Rows of the design review
+
+| row | limit | figure | margin | corner | source | run |
+|---|---|---|---|---|---|---|
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 0737373 |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 | 169.9 | ss_1v60_0C | the same | CI 0737373 |
+| the same, ripple segments | at least 0 mV | 162.4 | 162.4 | ss_1v60_0C | the same | CI 0737373 |
+| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 0737373 |
+| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 0737373 |
+| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 0737373 |
+| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 0737373 |
+| bit-dependent charge into INT | 1.0 fC a cycle | 0.82 | 0.18 | ss_1v60_0C | extracted core, comparator schematic | CI 0737373 |
+| CLK rise to PHI2 rise | 40 ns | 31.9 | 8.1 | ss_1v60_0C | schematic | CI 0737373 |
+| PHI1 to PHI2 gap | at least 0 ns | 0.28 | 0.28 | ff_2v00_85C | schematic | CI 0737373 |
+| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 0737373 |
+| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 0737373 |
+| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 0737373 |
+| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 0737373 |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 0737373 |
+| the same, 200 samples | within 2 counts of 256 | -1.08, -1.92, 1.69, 1.63 | 0.08 | tt_1v80_27C | the same | make mismatch 13a268c |
+| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | make model ec31191 |
+| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30725 | 0.0045 | tt_1v80_27C | model | make model ec31191 |
+
+## Supply current and area
+
+The supply current is 44.54 uA at tt_1v80_27C and x = -5% (CI 0737373). It includes the sensor and
+reference excitation of about 20 uA and the 1 uA bias current, which all hang from VDD.
+
+| block | area | source |
+|---|---|---|
+| input core (buffer and mirror bank) | 155,075 um2 | drawn layout, layout/core.tcl |
+| window counter | 81 x 81 um die, 345 cells | routed by the stock flow, counter ec31191 |
+| integrator | 2,484 um2 of devices (5 pF MIM 2,478) | sum of W x L of the netlist, not drawn |
+| comparator | 969 um2 of devices | sum of W x L of the netlist, not drawn |
+| clock generator | 156 um2 of devices | sum of W x L of the netlist, not drawn |
+| test pairs | 8,565 um2 of devices | sum of W x L of the netlist, not drawn |
+
+Only the input core and the counter are laid out. For the other blocks the table gives the device
+area alone, so their drawn area will be larger.
+
+## Production test
+
+The tester runs at 1.8 V and 27 C. Each step below sets the TEST pins during RST (held for at
+least three CLK rises) and reads the first window after RST falls. A tester that changes the pins
+while the channel runs must skip the withheld window after each change instead.
+
+1. TEST_ZERO = 1, TEST_GAIN = 0: one window gives the zero count Z1.
+2. TEST_ZERO = 1, TEST_GAIN = 1: one window gives the crossed zero count Z2.
+3. Store the zero as Z = (Z1 + Z2) / 2, which cancels the zero pair's own mismatch.
+4. TEST_ZERO = 0, TEST_GAIN = 1: one window gives the gain count G. (G - Z) / N must read 0.3077
+   within 0.005.
+5. In use, with both TEST pins low, a reading is (CODE - Z) / N.
+
+`make tester` runs this procedure at tt_1v80_27C. On transistors each step is a 1024-cycle window
+from its own reset, in its own ngspice process, and the reading is the sensor at x = +5%. The
+model runs the same steps in one sequence with the product's 8192-cycle window, with the TEST
+changes restarting its window.
+
+The stored counts of make tester ec31191:
+
+| step | transistors, 1024 cycles | model, 8192 cycles |
+|---|---|---|
+| zero pair, Z1 | 0 | -16 |
+| zero pair crossed, Z2 | 0 | -14 |
+| stored zero Z | 0.0 | -15.0 |
+| gain pair, G | 312 | 2502 |
+| (G - Z) / N, 0.3077 expected | 0.30469 | 0.30725 |
+| reading at x = +5% | 388 | 3096 |
+| reading less Z, as x | +4.972% | +4.984% |
+
+A 1024-cycle count carries up to one count of quantization (0.1% of full scale), so the tester's
+gain figure is good to about 0.001 there. Every transistor step decided right, and the residue
+corrected gain density was 0.30641 after the zero (78.231 and -0.210 counts of 256). These 1024-cycle
+segments run at the settings of the density segments, whose check at a four times tighter reltol
+was made once at each corner on 64-cycle segments (doc/failures.rst), not on these.
+
+## Channel model
+
+The model (model/woomet_model.sv) is a real-number SystemVerilog model that updates once a clock
+period. It reads like the equations of the channel:
+
+- Each follower holds its input at a zero-current level V0 behind R_IN, so Is = (VDD - V0s) /
+  (Rs + R_SELECT + R_IN), and Iref likewise.
+- The subtraction gives Idiff = COPY_GAIN (FLIP Iref - Is) - G_OUT (V - VREF).
+- The DAC sinks SINK_RATIO Iref/8 + G_SINK (V - VREF) or sources SOURCE_RATIO Iref/8 -
+  G_SOURCE (V - VREF), as the bit says.
+- The integrator steps by T (Idiff + Idac + In) / C_INT, plus Q_TRANSITION / C_INT when the bit
+  changes.
+- The comparator decides on V > VREF. Its own offset is not fitted, because it only shifts where
+  INT sits and leaves the density alone.
+- The counter is the RTL itself (rtl/window_counter.sv).
+- In is a seeded noise current with the white floor and the 1/f part of the core's .noise
+  spectrum (model/current_noise.sv). ngspice's transient is noiseless, so every noise figure is an
+  estimate from .noise.
+
+The model bench (benches/model.py) fits every parameter at the corner from block runs on the
+corner's cells. The DC of core and test pairs (benches/model_core.spice) gives the input law, the
+subtraction, the DAC and its conductances, and each pair as the resistance that its follower
+sees. An AC run of INT with the integrator, core, comparator and wire load gives C_INT. The
+kickback bench gives Q_TRANSITION, and .noise of the core (benches/model_noise.spice) gives the
+noise. The bench then runs the model and three transistor segments from reset at x = -5%, 0 and
++5%, each density taken as count plus integrator residue.
+
+The parameters fitted at tt_1v80_27C (make model ec31191):
+
+| parameter | value | from |
+|---|---|---|
+| VDD - V0, both inputs | 203.2 mV | DC of core and test pairs |
+| R_IN, follower input resistance | 4.06 ohm | the same, x = -5% against +5% |
+| R_SELECT, select switch | 7.35 ohm | the same |
+| COPY_GAIN | 0.99949 | the same |
+| FLIP | 0.99984 | the same |
+| SINK_RATIO, 8 Ir / Iref | 0.99989 | the same, sink on INT at VREF |
+| SOURCE_RATIO | 0.99970 | the same, source on INT at VREF |
+| G_SINK, G_SOURCE, G_OUT | 0.56, 0.12 and 5.30 nS | the same, INT at VREF -+ 0.25 V |
+| zero pair, each side with its switch | 19,951.7 ohm | the same |
+| gain pair, sensor and reference side | 20,749.5 and 19,951.8 ohm | the same |
+| VREF, VRST | 0.9000 and 0.8979 V | the same |
+| C_INT | 5.328 pF | AC of INT with integrator, core, comparator and wire load |
+| Q_TRANSITION | -0.386 fC a bit change | kickback bench |
+| noise floor | 4.07e-23 A2/Hz (6.4 pA/rtHz) | .noise of core, sink and source on INT averaged |
+| 1/f noise | 1.74e-20 A2, corner at 430 Hz | the same, fitted from 1 Hz to 10 kHz |
+
+| x | model (counts of 256) | transistors (counts of 256) | difference |
+|---|---|---|---|
+| -5% | -108.002 | -107.716 | 0.286 |
+| 0 | -0.519 | -0.539 | 0.020 |
+| +5% | 96.913 | 96.985 | 0.072 |
+
+These densities are raw, with no zero correction, and both start from the same reset (make model
+ec31191). The largest difference, 0.29 count at x = -5%, is the agreement figure.
+
+The transistor bench takes its packet from the INT steps 60 ns after each CLK rise, which catch
+the first 20 ns of the next bit's current and the charge of each steering change. It therefore
+reads 219 to 225 mV where the model's packet, Ir T / C, is 238 mV. The packet only scales the
+residue term, so the densities agree all the same.
+
+`make records` runs what is too long for CI on the model fitted at tt_1v80_27C (make records
+ec31191):
+
+- Linearity through the test procedure, x from -9% to +11% in steps of 1%, one 8192-cycle window
+  each after the stored zero: the largest error is 0.39 count of 256, at x = -9%, and it stays
+  within 0.30 from -8% to +11%.
+- Two records of 1024 windows each, at x = 0 and +5%: codes from -20 to -6 and from 3096 to 3108,
+  rms 0.0038% and 0.0041% of x. The noise in them is the estimate from .noise, so these are
+  estimates too. The model bench's own figure over 64 windows at x = 0 is 0.0043%.
+
+## Window counter
+
+The counter (rtl/window_counter.sv) samples BIT on each CLK rise and counts N1 - N0 over 8192
+cycles. RST clears it, and the first window opens on the first rise after RST falls. The TEST pins
+pass a two-stage synchroniser with no reset, and a change restarts the window and withholds VALID
+for one window.
+
+| figure | value | run |
+|---|---|---|
+| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | counter ec31191 |
+| reset test | 0 unknown outputs after reset, on the RTL and on a Yosys gate netlist | counter ec31191 |
+| flow | stock OpenROAD flow, sky130hd, 1 us clock; 345 cells, 51 flip-flops | counter ec31191 |
+| setup slack | 496.3 ns at ss_n40C_1v60 with a 5% derate | counter ec31191 |
+| hold slack | 0.19 ns at ff_n40C_1v95 with a 5% derate | counter ec31191 |
+| violations | 0 (routing DRC, KLayout DRC, antenna, slew, capacitance, fanout, placement) | counter ec31191 |
+
+The flow's `make lvs` fails as installed, so the routed counter has no LVS.
+
+## Plots
+
+Density error against x after the stored zero. The points are the transistor segments of
+CI 0737373 at each corner; the line is the model through the test procedure with 8192-cycle
+windows (make records ec31191).
+
+![density error](density_error.png)
+
+Loop gain and phase of the sensor-side FVF, extracted core with capacitance, at each corner
+(`signoff sim signoff/woomet.toml fvf_loop` in make plots, on the circuits of commit ec31191).
+
+![FVF loop](fvf_loop.png)
+
+x read from each of 1024 windows of 8192 cycles at x = 0, before zero correction, model with the
+noise estimated from .noise (make records ec31191). Codes of an even window are even, so the bars
+stand two counts apart.
+
+![model noise](model_noise.png)
+
+The input core layout (make png).
+
+![core layout](core_layout.png)
+
+Schematics of the leaves (make png):
+
+![core](schematic_core.png)
+![input buffer](schematic_input_buffer.png)
+![mirror bank](schematic_mirror_bank.png)
+![integrator](schematic_integrator.png)
+![comparator](schematic_comparator.png)
+![clock generator](schematic_clock_gen.png)
+![test pairs](schematic_test_pairs.png)
+
+The plots are written by doc/plots.py from the logs of those runs (`make plots`).
+
+## Open items
+
+Every row of the specification is met. These items stay open in signoff/pending:
+
+| item | best figure | aim |
+|---|---|---|
+| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic) | 0.4 s |
+| ci_cpu_time | 167 CPU-minutes in the clean-clone CI of 0737373 | 150 CPU-minutes |
+| input_node_rc | 0.0065 mV and 71.2 deg with wire resistance (make core 13a268c), outside CI | in CI |
+| bench_measurement_tests | the block benches' own measurements have no tests | tests |
