@@ -35,17 +35,17 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The transistor figures below come from the `.ci/run` in a clean clone of commit 0737373 on
-2026-12-23 (`signoff run` on both configurations), except the rows marked `make core`, which come
-from one run of that target on the same layout. The circuits have not changed since: the leaves
-were redrawn with wires in commit ec31191, and every leaf's netlist stayed byte-identical. In both
+The figures below come from the `.ci/run` in a clean clone of commit 251b431 on 2026-12-23
+(`signoff run` on both configurations, each ending in SIGNOFF PASS), except the rows marked
+`make core`, which come from one run of that target on the same layout. Its figures equal those
+of the clean-clone CI of commit 0737373 to every printed digit: the circuits are unchanged, and
+the leaves redrawn with wires in commit ec31191 kept every netlist byte-identical. In both
 configurations the input core is simulated from its drawn layout with the capacitance extracted;
 signoff/woomet.toml takes the extraction with the parallel units merged
 (build/layout/core_merged.spice), and the integrator, comparator, clock generator and test pairs
 from their xschem netlists, with junction areas and the estimated wire loads of
-`spice/woomet_channel.spice`. The model and counter rows come from `make model`, `make records`
-and `signoff sim` of the counter benches on commit ec31191. The source column says which. The
-worst of the three corners is given unless a corner is named, and the table of every CI run is in
+`spice/woomet_channel.spice`. The source column says which. The worst of the three corners is
+given unless a corner is named, and the table of every CI run is in
 build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin.
 
 | row | limit | figure | where | source |
@@ -322,12 +322,14 @@ schematic (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run, 
 sharing 8 cores, the channel, ripple and supply segments took 1.20 to 1.35 s a cycle. The aim of
 0.4 s a cycle is missed after four settings were tried, and is listed as `cycle_time`.
 
-The whole `.ci/run` in a clean clone took 21 minutes of wall time and 167 CPU-minutes on 8 cores
-(commit 0737373, 2026-12-23), which `.ci/run` prints as its last line. On 2 cores that is about
-85 minutes. The aim of 150 CPU-minutes is missed since the channel runs on the extracted core
-(122 CPU-minutes with the core's schematic, commit f0c2cfc) and is listed as `ci_cpu_time`.
+The whole `.ci/run` in a clean clone took 29 minutes of wall time, against the aim of 30, and
+206 CPU-minutes on 8 cores (commit 251b431, 2026-12-23), which `.ci/run` prints as its last line.
+On 2 cores its CPU time comes to about 105 minutes, inside CI's two hours. The aim of 150
+CPU-minutes is missed since the channel runs on the extracted core (122 CPU-minutes with the
+core's schematic, commit f0c2cfc, and 167 before the model and counter benches, commit 0737373),
+and is listed as `ci_cpu_time`.
+
 `make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
-(commit 13a268c).
-On commit ec31191, with the three targets sharing the 8 cores, `make model` took 7 minutes of wall
-time, `make records` 12 and `make tester` 24. The counter bench and reset test take
-about 13 s, and the counter's flow about 80 s of wall time and 1.7 CPU-minutes.
+(commit 13a268c). On commit ec31191, with the three targets sharing the 8 cores, `make model`
+took 7 minutes of wall time, `make records` 12 and `make tester` 24. The counter bench and reset
+test take about 13 s, and the counter's flow about 80 s of wall time and 1.7 CPU-minutes.

@@ -63,11 +63,13 @@ on-chip test pairs and the counter.
 
 Every figure names the run that made it and its source. The runs are:
 
-- **CI 0737373**: `.ci/run` in a clean clone of commit 0737373 on 2026-12-23, `signoff run` on
-  signoff/woomet.toml and signoff/core.toml. The input core is simulated from its extracted
-  capacitance (build/layout/core_merged.spice), and the other blocks from their schematics with
-  junction areas and estimated wire loads. The circuits are unchanged since. The schematics were
-  redrawn with wires in commit ec31191, and every leaf's netlist stayed byte-identical.
+- **CI 251b431**: `.ci/run` in a clean clone of commit 251b431 on 2026-12-23, `signoff run` on
+  signoff/woomet.toml and signoff/core.toml, which ended in SIGNOFF PASS for both. The input core
+  is simulated from its extracted capacitance (build/layout/core_merged.spice), and the other
+  blocks from their schematics with junction areas and estimated wire loads. Its figures equal
+  those of the clean-clone CI of commit 0737373 to every printed digit, since the circuits are
+  unchanged. The leaves were redrawn with wires in commit ec31191, and every leaf's netlist stayed
+  byte-identical.
 - **make core 13a268c**: `make core` on commit 13a268c, the core extracted with wire resistance.
 - **make mismatch 13a268c**: `make mismatch` on commit 13a268c, 200 fixed-seed samples.
 - **make model ec31191**, **make records ec31191**, **make tester ec31191**: those targets on
@@ -81,24 +83,24 @@ and capacitors, and ff_2v00_85C low ones.
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | 1.38 | tt_1v80_27C | extracted core, other blocks schematic | CI 0737373 |
-| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | 0.95 | ss_1v60_0C | the same | CI 0737373 |
-| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | 0.81 | ff_2v00_85C | the same | CI 0737373 |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 0737373 |
+| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | 1.38 | tt_1v80_27C | extracted core, other blocks schematic | CI 251b431 |
+| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | 0.95 | ss_1v60_0C | the same | CI 251b431 |
+| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | 0.81 | ff_2v00_85C | the same | CI 251b431 |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 251b431 |
 | the same, 200 samples | 0.5 % of x | 0.264 | 0.236 | tt_1v80_27C | the same | make mismatch 13a268c |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ff_2v00_85C | extracted core, other blocks schematic | CI 0737373 |
-| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 0737373 |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ff_2v00_85C | extracted core, other blocks schematic | CI 251b431 |
+| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 251b431 |
 | the same, with wire resistance | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
-| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 0737373 |
+| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 251b431 |
 | the same, with wire resistance | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
-| supply current, sensor excitation included | 55 uA | 44.54 | 10.46 | tt_1v80_27C | extracted core, other blocks schematic | CI 0737373 |
-| model against transistors | 1 count of 256 | 0.285 | 0.715 | tt_1v80_27C | model and extracted core | make model ec31191 |
-| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0043 | 0.0057 | tt_1v80_27C | model, noise estimated from .noise | make model ec31191 |
-| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | counter ec31191 |
-| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | counter ec31191 |
-| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | counter ec31191 |
-| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | counter ec31191 |
-| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | counter ec31191 |
+| supply current, sensor excitation included | 55 uA | 44.54 | 10.46 | tt_1v80_27C | extracted core, other blocks schematic | CI 251b431 |
+| model against transistors | 1 count of 256 | 0.285 | 0.715 | tt_1v80_27C | model and extracted core | CI 251b431 |
+| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0043 | 0.0057 | tt_1v80_27C | model, noise estimated from .noise | CI 251b431 |
+| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 251b431 |
+| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 251b431 |
+| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 251b431 |
+| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 251b431 |
+| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 251b431 |
 
 The density figure is given for each of x = -5%, 0 and +5%, and the margin is that of the worst.
 Each density is the count of a 256-cycle segment from reset plus its integrator residue, less one
@@ -108,28 +110,28 @@ zero stored at 1.8 V and 27 C from the zero pair straight and crossed on the sam
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 0737373 |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 | 169.9 | ss_1v60_0C | the same | CI 0737373 |
-| the same, ripple segments | at least 0 mV | 162.4 | 162.4 | ss_1v60_0C | the same | CI 0737373 |
-| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 0737373 |
-| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 0737373 |
-| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 0737373 |
-| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 0737373 |
-| bit-dependent charge into INT | 1.0 fC a cycle | 0.82 | 0.18 | ss_1v60_0C | extracted core, comparator schematic | CI 0737373 |
-| CLK rise to PHI2 rise | 40 ns | 31.9 | 8.1 | ss_1v60_0C | schematic | CI 0737373 |
-| PHI1 to PHI2 gap | at least 0 ns | 0.28 | 0.28 | ff_2v00_85C | schematic | CI 0737373 |
-| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 0737373 |
-| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 0737373 |
-| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 0737373 |
-| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 0737373 |
-| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 0737373 |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 251b431 |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 | 169.9 | ss_1v60_0C | the same | CI 251b431 |
+| the same, ripple segments | at least 0 mV | 162.4 | 162.4 | ss_1v60_0C | the same | CI 251b431 |
+| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 251b431 |
+| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 251b431 |
+| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 251b431 |
+| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 251b431 |
+| bit-dependent charge into INT | 1.0 fC a cycle | 0.82 | 0.18 | ss_1v60_0C | extracted core, comparator schematic | CI 251b431 |
+| CLK rise to PHI2 rise | 40 ns | 31.9 | 8.1 | ss_1v60_0C | schematic | CI 251b431 |
+| PHI1 to PHI2 gap | at least 0 ns | 0.28 | 0.28 | ff_2v00_85C | schematic | CI 251b431 |
+| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 251b431 |
+| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 251b431 |
+| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 251b431 |
+| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 251b431 |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 251b431 |
 | the same, 200 samples | within 2 counts of 256 | -1.08, -1.92, 1.69, 1.63 | 0.08 | tt_1v80_27C | the same | make mismatch 13a268c |
-| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | make model ec31191 |
-| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30725 | 0.0045 | tt_1v80_27C | model | make model ec31191 |
+| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | CI 251b431 |
+| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30725 | 0.0045 | tt_1v80_27C | model | CI 251b431 |
 
 ## Supply current and area
 
-The supply current is 44.54 uA at tt_1v80_27C and x = -5% (CI 0737373). It includes the sensor and
+The supply current is 44.54 uA at tt_1v80_27C and x = -5% (CI 251b431). It includes the sensor and
 reference excitation of about 20 uA and the 1 uA bias current, which all hang from VDD.
 
 | block | area | source |
@@ -260,7 +262,7 @@ for one window.
 
 | figure | value | run |
 |---|---|---|
-| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | counter ec31191 |
+| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | CI 251b431 |
 | reset test | 0 unknown outputs after reset, on the RTL and on a Yosys gate netlist | counter ec31191 |
 | flow | stock OpenROAD flow, sky130hd, 1 us clock; 345 cells, 51 flip-flops | counter ec31191 |
 | setup slack | 496.3 ns at ss_n40C_1v60 with a 5% derate | counter ec31191 |
@@ -272,7 +274,7 @@ The flow's `make lvs` fails as installed, so the routed counter has no LVS.
 ## Plots
 
 Density error against x after the stored zero. The points are the transistor segments of
-CI 0737373 at each corner; the line is the model through the test procedure with 8192-cycle
+CI 251b431 at each corner; the line is the model through the test procedure with 8192-cycle
 windows (make records ec31191).
 
 ![density error](density_error.png)
@@ -311,6 +313,6 @@ Every row of the specification is met. These items stay open in signoff/pending:
 | item | best figure | aim |
 |---|---|---|
 | cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic) | 0.4 s |
-| ci_cpu_time | 167 CPU-minutes in the clean-clone CI of 0737373 | 150 CPU-minutes |
+| ci_cpu_time | 206 CPU-minutes and 29 minutes of wall time on 8 cores (CI 251b431) | 150 CPU-minutes |
 | input_node_rc | 0.0065 mV and 71.2 deg with wire resistance (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
