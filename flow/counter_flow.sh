@@ -32,7 +32,7 @@ if ! "${flow[@]}" run RUN_SCRIPT="$root/flow/counter/report.tcl" > report.log 2>
     echo "counter_flow: the report failed, see $work/report.log" >&2
     exit 1
 fi
-for figure in setup_slack hold_slack violations; do
+for figure in setup_slack hold_slack violations power_uw supply_ua; do
     if ! grep -q "^$figure = " report.log; then
         echo "counter_flow: no $figure in $work/report.log" >&2
         exit 1

@@ -23,6 +23,10 @@ export SLOW_LIB_FILES = $(COUNTER_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(COUNTER_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# The typical Liberty gives the counter's power at 1.8 V and 25 C for the supply figure.
+export TYPICAL_LIB_FILES = $(COUNTER_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+export TYPICAL_VOLTS = 1.8
+
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60

@@ -9,9 +9,10 @@ proc require {path} {
     return $path
 }
 
-# ROUTED BLOCK AT BOTH CORNERS
-define_corners slow fast
-foreach corner {slow fast} {
+# ROUTED BLOCK AT THE SLOW, FAST AND TYPICAL CORNERS
+# Slack is judged at the slow and fast corners; the typical one gives the power.
+define_corners slow fast typical
+foreach corner {slow fast typical} {
     foreach lib $::env([string toupper $corner]_LIB_FILES) {
         read_liberty -corner $corner [require $lib]
     }
@@ -57,6 +58,18 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
     + [sta::max_fanout_violation_count]}]
 
+# POWER AT 1 MHZ
+# The TEST pins and RST are static in use. BIT toggles every period at a density of zero, its
+# busiest pattern, and the counter's own nodes follow by propagation.
+set_power_activity -input -activity 0
+set_power_activity -input_ports bitstream -activity 1 -duty 0.5
+set power [lindex [sta::design_power [sta::find_scene typical]] 3]
+if {![string is double -strict $power] || $power <= 0} {
+    puts stderr "counter_flow: unreadable power '$power'"
+    exit 1
+}
+report_power -scene typical
+
 set placement [catch {check_placement -verbose} message]
 if {$placement} {
     puts "counter_flow: $message"
@@ -67,6 +80,8 @@ puts "layout_drc = $layout_drc"
 puts "antenna = $antenna"
 puts "electrical = $electrical"
 puts "placement = $placement"
+puts [format "power_uw = %.3f" [expr {1e6 * $power}]]
+puts [format "supply_ua = %.3f" [expr {1e6 * $power / $::env(TYPICAL_VOLTS)}]]
 puts [format "setup_slack = %.3f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack = %.3f" [tcl::mathfunc::min {*}$hold]]
 puts "violations = [expr {$route_drc + $layout_drc + $antenna + $electrical + $placement}]"
