@@ -9,8 +9,11 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
-# The channel and ripple benches start their own segments in parallel, so sign-off takes one job a core.
+# The channel, ripple and model benches start their own ngspice processes, BENCH_JOBS at most, so
+# sign-off runs SIGNOFF_JOBS of them at once and never more simulations than cores.
 JOBS ?= $(shell nproc)
+BENCH_JOBS := $(if $(filter 1,$(JOBS)),1,2)
+SIGNOFF_JOBS := $(shell expr $(JOBS) / $(BENCH_JOBS))
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -33,7 +36,7 @@ build/netlist/core.spice: xschem/input_buffer.sch xschem/mirror_bank.sch
 # LOGIC
 # The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
 # 260 (26 ripple periods) for the ripple segments, 64 for the supply current and 1024 for the tester.
-BENCH_WINDOWS := 64 256 260 1024
+BENCH_WINDOWS := 64 128 130 256 260 1024
 rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv
@@ -98,6 +101,7 @@ png: build/layout/core.gds layout/core_png.py $(SCHEMATIC_PNGS)
 
 doc/schematic_%.png: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(XSCHEM_HOME)
+	@command -v xvfb-run >/dev/null && command -v pngquant >/dev/null || { echo "make png needs xvfb-run and pngquant"; exit 1; }
 	@rm -f $@
 	xvfb-run -a xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
 		--command 'xschem print png $@ $(PNG_SIZE_$*); exit' $<
@@ -124,7 +128,7 @@ typ: all
 	signoff sim runs/typical.toml segment --corner $(TYPICAL) --out build/typ --at x=-0.05,0,0.05
 
 corners: all
-	signoff sim signoff/woomet.toml channel --out build/corners
+	signoff sim signoff/woomet.toml channel -j $(SIGNOFF_JOBS) -D bench_jobs=$(BENCH_JOBS) --out build/corners
 
 mismatch: all
 	signoff sim runs/mismatch.toml offset zero_procedure --samples 200 -j $(JOBS) --out build/mismatch
@@ -146,16 +150,21 @@ crossings: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# A configuration without command benches has no bench_jobs and takes one run a core.
 test: all unit
 	@status=0; for config in $(CONFIGS); do \
-		signoff run -j $(JOBS) $$config || status=1; \
+		if grep -q '^bench_jobs = ' $$config; then \
+			signoff run -j $(SIGNOFF_JOBS) -D bench_jobs=$(BENCH_JOBS) $$config || status=1; \
+		else \
+			signoff run -j $(JOBS) $$config || status=1; \
+		fi; \
 	done; exit $$status
 
 # MODEL AND PRODUCTION TEST
 # Each prints the lines of its bench's log after the fitted parameters.
 model: all
 	rm -rf build/model
-	signoff sim signoff/woomet.toml model --corner $(TYPICAL) --out build/model
+	signoff sim signoff/woomet.toml model --corner $(TYPICAL) -D bench_jobs=$(JOBS) --out build/model
 	@sed -n '/^segment x/,$$p' build/model/spec/model/$(TYPICAL)/command.log
 
 tester: all

@@ -27,8 +27,9 @@ def segment_deck(header, netlist, parameters, vdd=None, temp=None):
 
 
 def run_segment(folder, deck, minutes):
+    """Runs a segment deck and judges its echoes against the parameters the deck asked for."""
     _, cpu = decks.run_ngspice(folder, "segment.spice", deck, minutes)
-    segment = density.read_segment(folder)
+    segment = density.read_segment(folder, density.requested(deck))
     segment["cpu_seconds"] = cpu
     return segment
 

@@ -27,37 +27,32 @@ tran 0.05n 4.5u
 
 let half = 0.5*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
-let phi1_max = 0
-let gap_min = 1
+define smaller(a, b) 0.5*(a + b - abs(a - b))
+define larger(a, b) 0.5*(a + b + abs(a - b))
 
-* cycles 2 to 4, after start-up
+* CYCLES 2 TO 4, AFTER START-UP
+* The edges are cleared before each cycle and every result takes the cycle's own name, so a
+* missing edge leaves no earlier value behind and the figure that needs it is never printed.
 foreach k 2 3 4
+  unlet tclk phi2_up phi2_off phi1_on phi1_off phi2_on
   meas tran tclk when v(clk)=$&half rise=$k
   meas tran phi2_up when v(phi2)=$&half rise=1 td=$&tclk
-  let phi1_len = phi2_up - tclk
-  if phi1_len > phi1_max
-    let phi1_max = phi1_len
-  end
+  let phi1_len_$k = phi2_up - tclk
 
-  * gaps measured at 10% of the supply on both edges
+  * gaps at 10% of the supply on both edges
   meas tran phi2_off when v(phi2)=$&low fall=1 td=$&tclk
   meas tran phi1_on when v(phi1)=$&low rise=1 td=$&tclk
   meas tran phi1_off when v(phi1)=$&low fall=1 td=$&tclk
   meas tran phi2_on when v(phi2)=$&low rise=1 td=$&tclk
-  let gap_lead = phi1_on - phi2_off
-  let gap_trail = phi2_on - phi1_off
-  if gap_lead < gap_min
-    let gap_min = gap_lead
-  end
-  if gap_trail < gap_min
-    let gap_min = gap_trail
-  end
+  let gap_lead_$k = phi1_on - phi2_off
+  let gap_trail_$k = phi2_on - phi1_off
 end
 
-let phi1_ns = phi1_max*1e9
-let gap_ns = gap_min*1e9
-echo "phi1_ns = $&phi1_ns"
-echo "gap_ns = $&gap_ns"
+* FIGURES
+let phi1_ns = 1e9*larger(larger(phi1_len_2, phi1_len_3), phi1_len_4)
+let gap_ns = 1e9*smaller(smaller(smaller(gap_lead_2, gap_trail_2), smaller(gap_lead_3, gap_trail_3)), smaller(gap_lead_4, gap_trail_4))
+print phi1_ns
+print gap_ns
 .endc
 
 .end

@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -16,13 +17,26 @@ BENCHES = os.path.join(decks.ROOT, "benches")
 MODEL_SOURCES = [os.path.join(decks.ROOT, path) for path in (
     "model/model_bench.sv", "model/woomet_model.sv", "model/current_noise.sv", "rtl/window_counter.sv")]
 
-SEGMENT_CYCLES = 256
+SEGMENT_CYCLES = 128
 PRODUCT_WINDOW = 8192
-POINTS = (-0.05, 0.0, 0.05)
+POINTS = (-0.05, 0.0, 0.05)                          # fit points of R_IN, COPY_GAIN and FLIP
+# +10% lies past the fit points and inside the usable range at ss (-9% to +11%), where the
+# fitted input law and DAC are extrapolated furthest.
+EXTRA_POINT = 0.10
 RECORD_WINDOWS = 64
 GAIN_LAW = 8.0 * (1.0 / 25.0) / (1.0 + 1.0 / 25.0)  # 26:25 units
 STEP = 0.25                                          # INT step of the conductance fits, V
 FLICKER_BAND = 10e3                                  # the noise fit stops below the input pole
+RAMP_STEP = 1e-5                                     # 0.001% of x
+RAMP_SIDE = 40                                       # steps either side of D = 0
+
+# Every parameter that the fit gives the model bench, which refuses to run without one.
+FITTED = (
+    "TEMPERATURE", "VDD", "V_SENSE", "V_REFERENCE", "R_IN", "R_SELECT", "COPY_GAIN", "FLIP",
+    "R_ZERO_SENSE", "R_ZERO_REFERENCE", "R_CROSS_SENSE", "R_CROSS_REFERENCE", "R_GAIN_SENSE",
+    "R_GAIN_REFERENCE", "SINK_RATIO", "SOURCE_RATIO", "G_SINK", "G_SOURCE", "G_OUT", "C_INT",
+    "Q_TRANSITION", "V_THRESHOLD", "V_RESET", "NOISE_WHITE", "NOISE_FLICKER")
+SILENT = {"NOISE_WHITE": 0.0, "NOISE_FLICKER": 0.0}
 
 # The fit decks: template and parameters.
 FITS = {
@@ -181,9 +195,22 @@ def fit(logs):
 
 
 # MODEL RUNS
-def compile_model(folder, parameters, window):
+def check_parameters(parameters):
+    missing = [name for name in FITTED if name not in parameters]
+    unknown = sorted(name for name in parameters if name not in FITTED)
+    if missing or unknown:
+        problems = []
+        if missing:
+            problems.append(f"missing {', '.join(missing)}")
+        if unknown:
+            problems.append(f"unknown {', '.join(unknown)}")
+        raise ModelError(f"the model's parameters are wrong: {'; '.join(problems)}")
+
+
+def compile_model(folder, parameters, window, label="model"):
+    check_parameters(parameters)
     os.makedirs(folder, exist_ok=True)
-    target = os.path.join(folder, f"model_w{window}.vvp")
+    target = os.path.join(folder, f"{label}_w{window}.vvp")
     command = ["iverilog", "-g2012", "-o", target, f"-Pmodel_bench.WINDOW={window}"]
     command += [f"-Pmodel_bench.{name}={value:.12g}" for name, value in sorted(parameters.items())]
     result = subprocess.run(command + MODEL_SOURCES, capture_output=True, text=True)
@@ -229,6 +256,23 @@ def model_procedure(build, points):
     return dict(zip(("straight", "crossed", "gain"), stored)), readings
 
 
+def model_ramp(build, start, step, points):
+    """Codes of a ramp of x that runs on without a reset, one window a point."""
+    expected = [start + index * step for index in range(points)]
+    minutes = max(10, (points + 1) * PRODUCT_WINDOW / 3e5)
+    arguments = ["+run=ramp", f"+x={start:.12g}", f"+step={step:.12g}", f"+points={points}"]
+    ramp = []
+    for line in run_model(build, *arguments, minutes=minutes):
+        match = WINDOW_LINE.match(line)
+        if match:
+            ramp.append((number(match.group(1), "a ramp x"), number(match.group(2), "a window code")))
+    if len(ramp) != points:
+        raise ModelError(f"the ramp printed {len(ramp)} windows, not {points}")
+    if any(abs(x - want) > 1e-3 * step for (x, _), want in zip(ramp, expected)):
+        raise ModelError("the ramp ran at other x than asked")
+    return ramp
+
+
 def model_record(build, x, windows):
     codes = []
     # The model runs about 30,000 cycles a second.
@@ -256,6 +300,30 @@ def resolution(codes, window):
     values = [x_of(code, window) for code in codes]
     mean = sum(values) / len(values)
     return 100.0 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def widest_flat(ramp, step):
+    """Widest run of one code along a ramp of (x, code) in even steps of x. Each edge is taken
+    halfway between the run's last point and the first point off it, so a run of n points spans
+    n steps. Returns the span, the first and last x of the run and its code."""
+    if len(ramp) < 3:
+        raise ModelError("a ramp needs three points or more")
+    if step <= 0 or any(abs(later[0] - earlier[0] - step) > 1e-3 * step for earlier, later in zip(ramp, ramp[1:])):
+        raise ModelError("the ramp's x does not rise in even steps")
+    runs, start = [], 0
+    for index in range(1, len(ramp) + 1):
+        if index == len(ramp) or ramp[index][1] != ramp[start][1]:
+            runs.append((start, index - 1))
+            start = index
+    inner = [run for run in runs if run[0] > 0 and run[1] < len(ramp) - 1]
+    if not inner:
+        raise ModelError("no run of one code lies inside the ramp")
+    first, last = max(inner, key=lambda run: run[1] - run[0])
+    # A run cut by an end of the ramp may be wider than it looks.
+    for low, high in runs:
+        if (low == 0 or high == len(ramp) - 1) and high - low >= last - first:
+            raise ModelError(f"a run of {high - low + 1} points reaches an end of the ramp, so the ramp is too short")
+    return (last - first + 1) * step, ramp[first][0], ramp[last][0], ramp[first][1]
 
 
 def agreement(model_points, transistor_points):
@@ -300,63 +368,114 @@ def start_fits(pool, corner):
     return {name: pool.submit(run_fit, corner, name) for name in FITS}
 
 
+def silent_segments(folder, parameters, points):
+    build = compile_model(folder, dict(parameters, **SILENT), SEGMENT_CYCLES, "silent")
+    return {x: model_segment(build, x) for x in points}
+
+
+def product_runs(folder, parameters):
+    build = compile_model(folder, parameters, PRODUCT_WINDOW)
+    stored, readings = model_procedure(build, POINTS)
+    return stored, readings, model_record(build, 0.0, RECORD_WINDOWS)
+
+
+def ramp_plan(centre, pieces):
+    """Starts and lengths of the ramp's pieces, one Icarus run each, on a grid about the centre."""
+    points = 2 * RAMP_SIDE + 1
+    pieces = max(1, min(pieces, points))
+    first = RAMP_STEP * round(centre / RAMP_STEP) - RAMP_SIDE * RAMP_STEP
+    bounds = [points * piece // pieces for piece in range(pieces + 1)]
+    return [(first + low * RAMP_STEP, high - low) for low, high in zip(bounds, bounds[1:])]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="channel model fitted from block runs, against the transistors")
-    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--jobs", type=int, default=1, help="simulation processes at once, fits included")
     parser.add_argument("--minutes", type=float, default=40)
     parser.add_argument("--no-transistors", action="store_true",
-                        help="fit and run the model alone, without the transistor segments")
+                        help="fit and run the model alone, with the ramp across D = 0 in place of the "
+                             "transistor segments")
     options = parser.parse_args(arguments)
+    if options.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
     try:
         corner = Corner()
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
-    header, netlist, folder, vdd, temp = corner.header, corner.netlist, corner.folder, corner.vdd, corner.temp
+    folder, vdd, temp = corner.folder, corner.vdd, corner.temp
+    points = POINTS + (EXTRA_POINT,)
+    models = os.path.join(folder, "model")
 
+    # Every process runs on the pool, so no more than --jobs simulate at once.
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
             fits = start_fits(pool, corner)
             segments = {}
             if not options.no_transistors:
-                for x in POINTS:
-                    deck = channel.segment_deck(header, netlist, {"test_zero": 0, "test_gain": 0, "x": x,
-                                                                  "cycles": SEGMENT_CYCLES}, vdd, temp)
+                for x in points:
+                    deck = channel.segment_deck(corner.header, corner.netlist,
+                                                {"test_zero": 0, "test_gain": 0, "x": x,
+                                                 "cycles": SEGMENT_CYCLES}, vdd, temp)
                     segments[x] = pool.submit(channel.run_segment, os.path.join(folder, f"segment_{x:+.2f}"),
                                               deck, options.minutes)
             parameters = fit({name: future.result() for name, future in fits.items()})
 
-            # model
-            short = compile_model(os.path.join(folder, "model"), parameters, SEGMENT_CYCLES)
-            product = compile_model(os.path.join(folder, "model"), parameters, PRODUCT_WINDOW)
-            modelled = {x: model_segment(short, x) for x in POINTS}
-            stored, readings = model_procedure(product, POINTS)
-            codes = model_record(product, 0.0, RECORD_WINDOWS)
+            comparison = pool.submit(silent_segments, models, parameters, points)
+            product = pool.submit(product_runs, models, parameters)
 
+            ramp = []
+            if options.no_transistors:
+                # The ramp is centred where the silent model crosses D = 0, which its offset moves off x = 0.
+                centre = x_of(-comparison.result()[0.0]["density"], 1)
+                build = pool.submit(compile_model, models, dict(parameters, **SILENT), PRODUCT_WINDOW,
+                                    "silent").result()
+                pieces = [pool.submit(model_ramp, build, start, RAMP_STEP, count)
+                          for start, count in ramp_plan(centre, options.jobs)]
+                for piece in pieces:
+                    ramp.extend(piece.result())
+
+            modelled = comparison.result()
+            stored, readings, codes = product.result()
             transistors = {}
             for x, future in segments.items():
                 segment = future.result()
                 density.check_conditions(segment, vdd, temp)
                 transistors[x] = segment
+            flat = widest_flat(ramp, RAMP_STEP) if ramp else None
     except (decks.DeckError, density.RunError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # FITTED PARAMETERS
     for name, value in sorted(parameters.items()):
         print(f"{name.lower()} = {value:.6g}")
-    for x in POINTS:
-        line = (f"segment x {x:+.2f}: model {256 * modelled[x]['density']:.3f} of 256, "
-                f"packet {1000 * modelled[x]['packet']:.1f} mV")
+
+    # MODEL AGAINST TRANSISTORS
+    # The model runs without its noise here, since the transistors' transient has none.
+    for x in points:
+        segment = modelled[x]
+        line = (f"segment x {x:+.2f}: model {256 * segment['density']:.3f} of 256, "
+                f"packet {1000 * segment['packet']:.1f} mV")
         if x in transistors:
+            difference = 256 * abs(segment["density"] - transistors[x]["density"])
             line += (f"; transistors {256 * transistors[x]['density']:.3f} of 256, "
-                     f"packet {1000 * transistors[x]['packet']:.1f} mV")
+                     f"packet {1000 * transistors[x]['packet']:.1f} mV; difference {difference:.3f}")
         print(line)
+    for x, segment in transistors.items():
+        print(density.segment_summary(f"{x:+.2f}", segment))
+
+    # PRODUCT WINDOW
     zero, errors, gain = procedure_errors(stored, readings, PRODUCT_WINDOW)
     print(f"stored counts of {PRODUCT_WINDOW}: straight {stored['straight']:.0f}, crossed {stored['crossed']:.0f}, "
           f"gain {stored['gain']:.0f}; zero {zero:.1f}")
     for (x, code), error in zip(readings, errors):
         print(f"reading x {x:+.2f}: code {code:.0f}, error {error:.3f} of 256")
+    if flat:
+        width, low, high, code = flat
+        print(f"ramp: {len(ramp)} windows from x {100 * ramp[0][0]:+.4f}% to {100 * ramp[-1][0]:+.4f}%, "
+              f"widest flat code {code:.0f} from {100 * low:+.4f}% to {100 * high:+.4f}%")
 
     if transistors:
         worst = agreement({x: point["density"] for x, point in modelled.items()},
@@ -366,6 +485,10 @@ def main(arguments):
     print(f"gain_density = {gain:.5f}")
     # The noise is an estimate from .noise, which ngspice's transient leaves out.
     print(f"resolution = {resolution(codes, PRODUCT_WINDOW):.6f}")
+    if flat:
+        print(f"dead_band = {100 * flat[0]:.5f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

@@ -39,7 +39,8 @@ JUDGED = ("cold_zero", "cold_minus", "hot_zero", "hot_minus")
 CELLS = (("core", "test_pairs"), ("input_buffer", "mirror_bank", "test_pairs"))
 
 LOG_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-LOG_FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
+PRINTED = ("sink_current", "source_current", "temperature", "supply", "sensor_x", "sensor_r0",
+           "test_zero_level", "test_gain_level", "sensor_resistance", "reference_resistance")
 
 
 class BenchError(Exception):
@@ -73,10 +74,14 @@ def run_deck(folder, text):
 
 # LOG OF A READING
 def read_log(lines):
+    """Values printed by a reading. The log's failures are those that density.check_log rejects."""
+    lines = list(lines)
+    try:
+        density.check_log(lines)
+    except density.RunError as error:
+        raise BenchError(str(error))
     values = {}
     for line in lines:
-        if LOG_FAILURE.search(line):
-            raise BenchError(f"ngspice reports a failure: {line.strip()}")
         match = LOG_VALUE.match(line)
         if not match:
             continue
@@ -84,8 +89,7 @@ def read_log(lines):
         if name in values:
             raise BenchError(f"{name} is printed twice")
         values[name] = number(match.group(2), name)
-    for name in ("sink_current", "source_current", "temperature", "supply", "sensor_x", "sensor_r0",
-                 "test_zero_level", "test_gain_level"):
+    for name in PRINTED:
         if name not in values:
             raise BenchError(f"the run printed no {name}")
     if not any(name.startswith("draw_") for name in values):
@@ -116,6 +120,13 @@ def check_conditions(values, conditions, parameters):
         level = values[f"{pin}_level"]
         if abs(level - vdd * parameters[pin]) > 0.01:
             raise BenchError(f"{pin.upper()} sits at {level} V, not {vdd * parameters[pin]} V")
+
+    # resistors as simulated, tc1 included
+    factor = 1 + density.SENSOR_TC1 * (temp - density.NOMINAL_TEMP)
+    for name, nominal in (("sensor", parameters["r0"] * (1 + parameters["x"])), ("reference", parameters["r0"])):
+        value = values[f"{name}_resistance"]
+        if abs(value / (nominal * factor) - 1) > density.RESISTANCE_TOLERANCE:
+            raise BenchError(f"the {name} resistor simulates as {value:.6g} ohm, not {nominal * factor:.6g} ohm")
 
 
 def check_same_die(readings):

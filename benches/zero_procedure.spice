@@ -45,8 +45,8 @@ btemperature temperature_value 0 v=temper
 set num_threads=1
 
 op
-let value = v(vdd)
-set supply_level = $&value
+let supply_setting = v(vdd)
+set supply_level = $&supply_setting
 let sink_current = i(eint)
 let temperature = v(temperature_value)
 let supply = v(vdd)
@@ -55,6 +55,12 @@ let sensor_r0 = v(r0_value)
 let test_zero_level = v(test_zero)
 let test_gain_level = v(test_gain)
 print sink_current temperature supply sensor_x sensor_r0 test_zero_level test_gain_level
+
+* SENSOR AND REFERENCE AS SIMULATED
+* The resistor's own resistance parameter leaves out tc1, so each is its drop over its current.
+let sensor_resistance = (v(vdd) - v(sense)) / @rsensor[i]
+let reference_resistance = (v(vdd) - v(ref)) / @rreference[i]
+print sensor_resistance reference_resistance
 
 * MISMATCH DRAWS OF THIS DIE
 * Threshold shifts of the select switches and body resistance of units in each string. None

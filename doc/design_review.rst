@@ -246,3 +246,131 @@ Review of the first cut
        and Ir flip at L = 20, followers at L = 4, cascodes at L = 2) and with the Ir halves dumped
        into VRST, all four are met on the extracted core at the 30 samples of CI and at the 200 of
        ``make mismatch`` (doc/failures.rst).
+
+Review of the finished specification
+------------------------------------
+
+The landed channel was read as netlists, layout and benches, rerun in a clean clone, and run at x
+values and process corners that no bench used. D13 to D16 came from a read of the changed plan.
+"Next stage" names the work that follows: the stored zero on every die at every process corner
+(D1, D9, D16), and every block drawn (D14, D15). Those items are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The zero-procedure rows ran at the tt process only. At ss and ff the 3-sigma residue of 30
+       samples reached -2.11 and 2.83 counts of 256 against +-2.
+     - serious
+     - Next stage: the four zero-residue rows at all three processes, and the core changed so that
+       the drift of its offsets falls.
+     - not yet built; listed as ``review_D1``.
+   * - D2
+     - A failed measure inside a segment's .control went unseen: a missing VALID strobe decoded as
+       code -2, and a failed idd measure echoed the supply voltage as 1.8 uA. ``ngspice -b`` exits 0
+       after such errors.
+     - serious
+     - The segment and zero-procedure readers reject every error and failed-measure line, every
+       code level must lie within 0.1 V of 0 or 1 V, every echo has its own vector, every average
+       must span the window, and idd must exceed the sensor, reference and bias currents it
+       includes.
+     - tests/test_density.py and tests/test_zero_procedure.py on logs recorded from short runs,
+       one case for each failure. Built.
+   * - D3
+     - No run checked that it got the inputs it was asked for. The law used the echoed x, not the
+       resistor in the deck, and the TEST levels and ripple were not read back.
+     - serious
+     - Each segment echoes the sensor and reference resistances as simulated (tc1 included), the
+       TEST levels over the window and the peak-to-peak of VDD through a 100 ns probe filter. The
+       reader compares them with the ``.param`` lines of its own deck: about 70 mV p-p (60 to 80)
+       on a disturbed run and under 5 mV on a clean one, the supply level on clean runs only.
+     - the same tests, with a wrong echo or a wrong request of each kind. Built.
+   * - D4
+     - CI took 29 and 39 min and 206 and 284 CPU-minutes on 8 cores, with up to 26 simulation
+       processes at once, which 2 cores would not finish inside CI's 120 minutes.
+     - serious
+     - Sign-off runs ``nproc / 2`` benches at once and each command bench two ngspice processes, so
+       no more simulations run than cores. Reset of 30 us, shown sufficient by a start-up run
+       (doc/failures.rst).
+     - ``.ci/run`` prints CPU and wall time; README records them with the 2-core estimate.
+   * - D5
+     - The model was compared with the transistors only at its own fit points, with noise on the
+       model side only.
+     - minor
+     - A fourth comparison at an x off the fit points, and the model noiseless for every
+       comparison.
+     - row ``model_agreement`` prints every point. Built.
+   * - D6
+     - Every model parameter had an ideal default, so a renamed key compiled at its ideal value.
+     - minor
+     - The model run refuses to start unless every fitted parameter is given, and rejects unknown
+       names.
+     - tests/test_model.py with one parameter missing and one unknown. Built.
+   * - D7
+     - The leak at INT gives the first-order loop a dead band around D = 0 that the resolution row
+       cannot see.
+     - serious for resolution
+     - A noiseless model ramp across D = 0 in steps of 0.001% of x prints its widest flat.
+     - stretch row ``model_dead_band`` (0.01 % of x). Built.
+   * - D8
+     - The PHI1 to PHI2 gap was 0.28 ns at ff, so a drawn clock generator could close it.
+     - minor
+     - The second feedback inverters of the clock generator at L = 4 um.
+     - row ``non_overlap`` at least 1 ns at every corner. Built on the schematic; on the drawn
+       block in the next stage.
+   * - D9
+     - x = -5% read 0.62 count short at tt while 0 and +5% were within 0.01, and no bench named
+       the cause.
+     - minor
+     - Next stage: a DC balance of the core at x = -5% with INT held, against the loop's segment.
+     - not yet built; listed as ``review_D9``.
+   * - D10
+     - The supply row left out the counter's own current.
+     - minor
+     - The counter's flow reports its power at 1 MHz from the typical Liberty.
+     - ``counter_flow`` prints ``supply_ua``; the datasheet gives it beside the supply figure.
+       Built.
+   * - D11
+     - The README's results table was cut in two, and CPU time on 2 cores was called CPU time
+       where wall time was meant.
+     - minor
+     - One results table, and wall time called wall time.
+     - README.
+   * - D12
+     - The datasheet named only one effect that the model leaves out.
+     - minor
+     - A "not modelled" list in the datasheet.
+     - doc/datasheet.md.
+   * - D13
+     - The plan's CPU table came to 195 to 245 CPU-minutes with every addition, against 150.
+     - serious
+     - Channel and model segments of 128 cycles, ripple segments of 130 (13 whole ripple periods),
+       reset of 30 us, merged parallel units.
+     - ``.ci/run`` times; one segment a corner at 128 and at 256 cycles, recorded in the README.
+   * - D14
+     - Once the clock generator and test pairs have layout keys, their schematic fault patches no
+       longer reach the simulated circuit.
+     - serious
+     - Next stage: each slip drawn in the block's Tcl and its schematic together.
+     - not yet built, since neither block is drawn; listed as ``review_D14``. Today both patches
+       still reach the schematics that the benches run, and both fail their rows in CI.
+   * - D15
+     - test_pairs' own row on a capacitance-only extraction reads the schematic's DC whatever the
+       wiring.
+     - serious
+     - Next stage: test_pairs extracted with resistance, its bench printing the zero pair's paths
+       against the external paths.
+     - not yet built; listed as ``review_D15``.
+   * - D16
+     - Halving the drift does not halve the residue: each row is the nominal die's drift plus
+       3 sigma, and part of sigma at x = -5% is the gain of the 1:8 Ir units.
+     - serious
+     - Next stage: the bench prints nominal and sigma, sigma split into the tester's residue and the
+       drift, with a lever for each part.
+     - not yet built; listed as ``review_D16``.

@@ -197,6 +197,16 @@ Non-overlap gap of 0.07 ns at ff
    Minimum inverters in the NOR feedback gave almost no gap. Long-channel feedback inverters
    widen it to 0.25 ns at ff and 0.56 ns at ss.
 
+Non-overlap gap of 0.28 ns, too little for the wiring of a drawn block
+   The gap was 0.28 ns at ff_2v00_85C, which one wire of the drawn clock generator could close, so
+   it must now be at least 1 ns at every corner. The second inverter of each feedback path (MP10,
+   MN10, MP14, MN14) went from L = 0.5 to L = 4 um. The first stage keeps L = 0.5, so PHI1 and
+   PHI2 carry no more gate load. The ``clock`` bench (schematic, ``signoff sim``) gives gaps of
+   2.20, 3.19 and 1.76 ns and PHI1 of 24.0, 34.5 and 18.0 ns at tt, ss and ff. L = 2.5 gave
+   1.06 ns at ff and L = 3.5 gave 1.52. 50 fF more on PHI1 and PHI2 left the ff gap at 1.75 ns,
+   because the feedback is taken from the phases themselves. The comparator bench made no wrong
+   decision at ss and ff, and the bit-dependent charge at ss went from 0.82 to 0.76 fC.
+
 Comparator offset from kickback on INM
    The kickback charged the 1.3 pF on INM far more than the 5 pF on INP, which left an offset of
    0.1 to 1 mV at ss. The input pair was halved to 0.5/0.3 and INM carries 1.9 pF, so +-0.1 mV is
@@ -243,8 +253,16 @@ Start-up from the supply ramp
    The first channel runs released RST 6 us after the start of the supply ramp. INT still sat at
    0 V at that moment, 0.79 V below VREF. The likely cause, not yet shown by a start-up run of the
    bias bank alone, is that the 1 uA bench current charges the large gates of the IB sinks. The
-   first reset now lasts until 46 us. In the CI run INT sat within 11 mV of VREF at the end of
-   every channel reset, and within 21 mV in the ripple runs.
+   reset was then lengthened to 46 us.
+
+   A start-up run then followed INT, VREF, VRST, XS, XR and the bias nodes of the core (VCN, VCP,
+   VG, YR, the bank's VGN and VBP, the follower's YS) through a 4-cycle segment released at 46 us,
+   each sampled at the same phase of every clock period (a copy of ``benches/segment.spice``
+   saving those nodes, extracted core, run outside CI). From 30 us on, no node moved by more than
+   1.2 uV at tt_1v80_27C, 3 uV at ff_2v00_85C and 13 uV at ss_1v60_0C (VREF) from its value just
+   before the release. From 24 us on the largest move was 28 uV at tt. The reset now ends at
+   30 us, which takes a 128-cycle segment from 174 to 158 simulated cycles. Each channel segment
+   prints INT - VREF at the release and the INT headroom, at every corner in CI.
 
 Supply ripple and integrator window at the fast corner
    The first ripple runs moved the count at ff_2v00_85C and x = -5% by 10.5 counts of 256, and INT

@@ -3,19 +3,24 @@
 
 module model_bench;
 
-    // The fitted parameters come in through -P at compile time, in the order of woomet_model.
+    // The fitted parameters come in through -P at compile time. They default to UNSET, which the
+    // run refuses, because an ideal default would let a renamed key through at its ideal value.
+    localparam real UNSET = -1.0e300;
+
     parameter int  WINDOW = 256;
-    parameter real R0 = 20.0e3, TC = 1.5e-3, TEMPERATURE = 27.0, VDD = 1.8;
-    parameter real V_SENSE = 1.6, V_REFERENCE = 1.6, R_IN = 0.0, R_SELECT = 0.0;
-    parameter real COPY_GAIN = 1.0, FLIP = 1.0;
-    parameter real R_ZERO_SENSE = 20.0e3, R_ZERO_REFERENCE = 20.0e3;
-    parameter real R_CROSS_SENSE = 20.0e3, R_CROSS_REFERENCE = 20.0e3;
-    parameter real R_GAIN_SENSE = 20.8e3, R_GAIN_REFERENCE = 20.0e3;
-    parameter real SINK_RATIO = 1.0, SOURCE_RATIO = 1.0, G_SINK = 0.0, G_SOURCE = 0.0, G_OUT = 0.0;
-    parameter real C_INT = 5.0e-12, Q_TRANSITION = 0.0, V_THRESHOLD = 0.9, V_RESET = 0.9;
-    parameter real PERIOD = 1.0e-6;
-    parameter real NOISE_WHITE = 0.0, NOISE_FLICKER = 0.0;
+    parameter real R0 = 20.0e3, TC = 1.5e-3, PERIOD = 1.0e-6;    // bench values, not fitted
     parameter int  SEED = 1;
+
+    parameter real TEMPERATURE = UNSET, VDD = UNSET;
+    parameter real V_SENSE = UNSET, V_REFERENCE = UNSET, R_IN = UNSET, R_SELECT = UNSET;
+    parameter real COPY_GAIN = UNSET, FLIP = UNSET;
+    parameter real R_ZERO_SENSE = UNSET, R_ZERO_REFERENCE = UNSET;
+    parameter real R_CROSS_SENSE = UNSET, R_CROSS_REFERENCE = UNSET;
+    parameter real R_GAIN_SENSE = UNSET, R_GAIN_REFERENCE = UNSET;
+    parameter real SINK_RATIO = UNSET, SOURCE_RATIO = UNSET;
+    parameter real G_SINK = UNSET, G_SOURCE = UNSET, G_OUT = UNSET;
+    parameter real C_INT = UNSET, Q_TRANSITION = UNSET, V_THRESHOLD = UNSET, V_RESET = UNSET;
+    parameter real NOISE_WHITE = UNSET, NOISE_FLICKER = UNSET;
 
     localparam real HALF_NS = PERIOD * 0.5e9;
 
@@ -129,6 +134,22 @@ module model_bench;
         end
     endtask
 
+    // RAMP OF x
+    // x steps at each window end and the loop runs on, as under a slowly moving sensor. The leak
+    // forgets a step within about a thousand cycles, so no window is dropped between points, only
+    // the first one from reset.
+    task automatic ramp(input real from, input real step, input int points);
+        logic signed [14:0] value;
+        x = from;
+        reset_channel();
+        wait_valid(value);
+        for (int k = 0; k < points; k++) begin
+            x = from + k * step;
+            wait_valid(value);
+            $display("window x=%.9f code=%0d", x, value);
+        end
+    endtask
+
     // LONG RECORD OF WINDOWS
     task automatic record(input int windows);
         logic signed [14:0] value;
@@ -140,10 +161,51 @@ module model_bench;
         end
     endtask
 
+    // FITTED PARAMETERS GIVEN
+    int unset = 0;
+
+    task automatic require(input string name, input real value);
+        if (value == UNSET) begin
+            $display("error: parameter %s not given", name);
+            unset++;
+        end
+    endtask
+
+    task automatic check_parameters();
+        require("TEMPERATURE", TEMPERATURE);
+        require("VDD", VDD);
+        require("V_SENSE", V_SENSE);
+        require("V_REFERENCE", V_REFERENCE);
+        require("R_IN", R_IN);
+        require("R_SELECT", R_SELECT);
+        require("COPY_GAIN", COPY_GAIN);
+        require("FLIP", FLIP);
+        require("R_ZERO_SENSE", R_ZERO_SENSE);
+        require("R_ZERO_REFERENCE", R_ZERO_REFERENCE);
+        require("R_CROSS_SENSE", R_CROSS_SENSE);
+        require("R_CROSS_REFERENCE", R_CROSS_REFERENCE);
+        require("R_GAIN_SENSE", R_GAIN_SENSE);
+        require("R_GAIN_REFERENCE", R_GAIN_REFERENCE);
+        require("SINK_RATIO", SINK_RATIO);
+        require("SOURCE_RATIO", SOURCE_RATIO);
+        require("G_SINK", G_SINK);
+        require("G_SOURCE", G_SOURCE);
+        require("G_OUT", G_OUT);
+        require("C_INT", C_INT);
+        require("Q_TRANSITION", Q_TRANSITION);
+        require("V_THRESHOLD", V_THRESHOLD);
+        require("V_RESET", V_RESET);
+        require("NOISE_WHITE", NOISE_WHITE);
+        require("NOISE_FLICKER", NOISE_FLICKER);
+        if (unset != 0)
+            $fatal(1, "%0d fitted parameters not given", unset);
+    endtask
+
     initial begin
         string run;
         int count;
-        real level;
+        real level, step;
+        check_parameters();
         if (!$value$plusargs("run=%s", run)) run = "segment";
         if ($value$plusargs("x=%f", level)) x = level;
         if (run == "segment")
@@ -151,6 +213,13 @@ module model_bench;
         else if (run == "procedure") begin
             if (!$value$plusargs("readings=%d", count)) count = 0;
             procedure(count);
+        end else if (run == "ramp") begin
+            if (!$value$plusargs("x=%f", level) || !$value$plusargs("step=%f", step)
+                || !$value$plusargs("points=%d", count)) begin
+                $display("error: a ramp needs +x, +step and +points");
+                $fatal(1);
+            end
+            ramp(level, step, count);
         end else if (run == "record") begin
             if (!$value$plusargs("windows=%d", count)) count = 1;
             record(count);

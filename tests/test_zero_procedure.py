@@ -28,7 +28,7 @@ def densities(zero=0.0, pair=0.0, **residues):
 def log_lines(**changes):
     values = {"sink_current": -1.15e-6, "source_current": 1.35e-6, "temperature": 85.0, "supply": 2.0,
               "sensor_x": -0.05, "sensor_r0": 20e3, "test_zero_level": 0.0, "test_gain_level": 0.0,
-              "draw_flip": 2.0e-4}
+              "sensor_resistance": 20653.0, "reference_resistance": 21740.0, "draw_flip": 2.0e-4}
     values.update(changes)
     lines = ["Doing analysis at TEMP = 85.000000 and TNOM = 27.000000"]
     lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
@@ -121,6 +121,8 @@ def test_log_is_read():
     log_lines(draw_flip=None),
     log_lines() + ["Error: no such device or model name m.xcore.xbuffer.xm1s"],
     log_lines() + ["sink_current = -1.15e-6"],
+    log_lines(sensor_resistance=None),
+    log_lines() + ["Warning from checkvalid: vector sensor_resistance is not available or has zero length."],
 ])
 def test_bad_log_fails(lines):
     with pytest.raises(bench.BenchError):
@@ -131,7 +133,8 @@ def test_conditions_are_checked():
     values = bench.read_log(log_lines())
     bench.check_conditions(values, bench.HOT, {"x": -0.05})
     for conditions, parameters in ((bench.COLD, {"x": -0.05}), ((2.0, 27.0), {"x": -0.05}),
-                                   (bench.HOT, {"x": 0.0}), (bench.HOT, {"x": -0.05, "test_zero": 1})):
+                                   (bench.HOT, {"x": 0.0}), (bench.HOT, {"x": -0.05, "test_zero": 1}),
+                                   (bench.HOT, {"x": -0.05, "r0": 24e3})):
         with pytest.raises(bench.BenchError):
             bench.check_conditions(values, conditions, parameters)
 
@@ -181,3 +184,65 @@ def test_deck_takes_the_core_drawn_or_as_leaves(tmp_path, monkeypatch):
         else:
             with pytest.raises(bench.BenchError):
                 bench.deck_text("header.spice", str(netlist), bench.HOT, {})
+
+
+# RECORDED READINGS
+# Logs of the hot_minus reading (2.0 V, 85 C, x = -0.05) and the straight reading (1.8 V, 27 C,
+# TEST_ZERO asserted) of one mismatch sample at tt, and of the same decks run again with one fault.
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+HOT_MINUS = {"x": -0.05}
+STRAIGHT = {"test_zero": 1, "test_gain": 0}
+
+
+def case(name):
+    with open(os.path.join(CASES, f"{name}.log")) as handle:
+        return handle.read().splitlines()
+
+
+def test_recorded_readings_pass():
+    values = bench.read_log(case("zero_good"))
+    bench.check_conditions(values, bench.HOT, HOT_MINUS)
+    assert values["sensor_resistance"] == pytest.approx(20653.0)
+    assert bench.balance(values["sink_current"], values["source_current"]) * 256 == pytest.approx(-108.9615, abs=1e-4)
+    bench.check_conditions(bench.read_log(case("zero_straight")), bench.TESTER, STRAIGHT)
+
+
+@pytest.mark.parametrize("name, message", [
+    # a mismatch draw read from a device that does not exist
+    ("zero_unknown_device", "no such device or model name r.xpairs.xrza99.rbody"),
+    # the sourcing current printed beside a vector that does not exist, so nothing is printed
+    ("zero_failed_print", "vector source_offset is not available"),
+    # the switch to sourcing altered a source that does not exist, so the sink stayed on
+    ("zero_failed_alter", "no such device or model name vdsink"),
+])
+def test_recorded_failures_are_rejected(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_log(case(name))
+
+
+@pytest.mark.parametrize("name, conditions, parameters, message", [
+    # the sensor resistor without its tc1
+    ("zero_sensor_no_tc1", bench.HOT, HOT_MINUS, "sensor resistor simulates as 19000 ohm, not 20653 ohm"),
+    # the reference resistor 1% high
+    ("zero_reference_off", bench.HOT, HOT_MINUS, "reference resistor simulates as 21957.4 ohm"),
+    # TEST_ZERO's source held at 0 V in the straight reading
+    ("zero_test_zero_low", bench.TESTER, STRAIGHT, "TEST_ZERO sits at 0.0 V, not 1.8 V"),
+    # the good logs judged against inputs they did not get
+    ("zero_good", bench.HOT, {"x": 0.0}, "x = -0.05, not 0.0"),
+    ("zero_good", bench.COLD, HOT_MINUS, "85.0 C, not 0.0 C"),
+    ("zero_good", bench.HOT, dict(HOT_MINUS, r0=bench.LIGHT_R0), "R0 = 20000.0, not 24000.0"),
+    ("zero_straight", bench.TESTER, {"test_zero": 1, "test_gain": 1}, "TEST_GAIN sits at 0.0 V"),
+])
+def test_recorded_wrong_inputs_are_rejected(name, conditions, parameters, message):
+    values = bench.read_log(case(name))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.check_conditions(values, conditions, parameters)
+
+
+def test_edited_resistance_is_rejected():
+    # zero_good.log with its sensor_resistance line moved by 0.05%
+    lines = case("zero_good")
+    index = lines.index("sensor_resistance = 2.0653000000e+04")
+    lines[index] = "sensor_resistance = 2.0663000000e+04"
+    with pytest.raises(bench.BenchError, match="sensor resistor"):
+        bench.check_conditions(bench.read_log(lines), bench.HOT, HOT_MINUS)
