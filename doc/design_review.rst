@@ -102,8 +102,8 @@ Findings on the plan
      - Comparing model and transistors after zero correction adds up to 1 count of quantization.
      - minor
      - The model is compared on raw densities from the same reset state.
-     - row ``model_agreement``: the model bench runs the fitted model and three transistor
-       segments from reset at x = -5%, 0 and +5%, each density taken as count plus residue.
+     - row ``model_agreement``: the model bench runs the fitted model and four transistor
+       segments from reset at x = -5%, 0, +5% and +10%, each density taken as count plus residue.
        Built.
    * - R13
      - The run estimates came to 40 to 80 minutes a landing.
@@ -195,7 +195,8 @@ Review of the first cut
    * - C2
      - CI took 73 min on 8 cores, about 540 CPU-minutes.
      - serious
-     - The density comes from five 256-cycle segments a corner, with the residue estimate.
+     - The density comes from five segments a corner (128 cycles since D13), with the residue
+       estimate.
      - ``.ci/run`` prints the CPU time of the sign-off; README records it.
    * - C3
      - The density rows took a fresh zero at each corner.
@@ -298,14 +299,16 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - Sign-off runs ``nproc / 2`` benches at once and each command bench two ngspice processes, so
        no more simulations run than cores. Reset of 30 us, shown sufficient by a start-up run
        (doc/failures.rst).
-     - ``.ci/run`` prints CPU and wall time; README records them with the 2-core estimate.
+     - ``.ci/run`` prints CPU and wall time: 24 min and 135 CPU-minutes on 8 cores (clean clone of
+       commit 5a75e37), and about 76 min on 2 cores as an estimate; README. Built.
    * - D5
      - The model was compared with the transistors only at its own fit points, with noise on the
        model side only.
      - minor
      - A fourth comparison at an x off the fit points, and the model noiseless for every
        comparison.
-     - row ``model_agreement`` prints every point. Built.
+     - row ``model_agreement`` prints every point, x = +10% off the fit points: 0.244 count of 256
+       at worst, 0.060 at +10% (CI of commit 5a75e37). Built.
    * - D6
      - Every model parameter had an ideal default, so a renamed key compiled at its ideal value.
      - minor
@@ -317,13 +320,14 @@ values and process corners that no bench used. D13 to D16 came from a read of th
        cannot see.
      - serious for resolution
      - A noiseless model ramp across D = 0 in steps of 0.001% of x prints its widest flat.
-     - stretch row ``model_dead_band`` (0.01 % of x). Built.
+     - stretch row ``model_dead_band`` (0.01 % of x). Built; it reads 0.013 and is listed as
+       ``model_dead_band`` until the integrator's own conductance row lands with its drawn block.
    * - D8
      - The PHI1 to PHI2 gap was 0.28 ns at ff, so a drawn clock generator could close it.
      - minor
      - The second feedback inverters of the clock generator at L = 4 um.
-     - row ``non_overlap`` at least 1 ns at every corner. Built on the schematic; on the drawn
-       block in the next stage.
+     - row ``non_overlap`` at least 1 ns at every corner, 1.76 ns at ff_2v00_85C. Built on the
+       schematic; on the drawn block in the next stage.
    * - D9
      - x = -5% read 0.62 count short at tt while 0 and +5% were within 0.01, and no bench named
        the cause.
@@ -334,8 +338,8 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - The supply row left out the counter's own current.
      - minor
      - The counter's flow reports its power at 1 MHz from the typical Liberty.
-     - ``counter_flow`` prints ``supply_ua``; the datasheet gives it beside the supply figure.
-       Built.
+     - ``counter_flow`` prints ``supply_ua``, 3.91 uA; the datasheet gives it beside the supply
+       figure. Built.
    * - D11
      - The README's results table was cut in two, and CPU time on 2 cores was called CPU time
        where wall time was meant.
@@ -352,7 +356,8 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - serious
      - Channel and model segments of 128 cycles, ripple segments of 130 (13 whole ripple periods),
        reset of 30 us, merged parallel units.
-     - ``.ci/run`` times; one segment a corner at 128 and at 256 cycles, recorded in the README.
+     - ``.ci/run`` times; one segment a corner at 128 and at 256 cycles, within 0.072 count of 256
+       of each other, recorded in the README. Built.
    * - D14
      - Once the clock generator and test pairs have layout keys, their schematic fault patches no
        longer reach the simulated circuit.

@@ -201,7 +201,7 @@ Non-overlap gap of 0.28 ns, too little for the wiring of a drawn block
    The gap was 0.28 ns at ff_2v00_85C, which one wire of the drawn clock generator could close, so
    it must now be at least 1 ns at every corner. The second inverter of each feedback path (MP10,
    MN10, MP14, MN14) went from L = 0.5 to L = 4 um. The first stage keeps L = 0.5, so PHI1 and
-   PHI2 carry no more gate load. The ``clock`` bench (schematic, ``signoff sim``) gives gaps of
+   PHI2 carry no more gate load. The ``clock`` bench (schematic, CI of commit 5a75e37) gives gaps of
    2.20, 3.19 and 1.76 ns and PHI1 of 24.0, 34.5 and 18.0 ns at tt, ss and ff. L = 2.5 gave
    1.06 ns at ff and L = 3.5 gave 1.52. 50 fF more on PHI1 and PHI2 left the ff gap at 1.75 ns,
    because the feedback is taken from the phases themselves. The comparator bench made no wrong
@@ -258,7 +258,7 @@ Start-up from the supply ramp
    A start-up run then followed INT, VREF, VRST, XS, XR and the bias nodes of the core (VCN, VCP,
    VG, YR, the bank's VGN and VBP, the follower's YS) through a 4-cycle segment released at 46 us,
    each sampled at the same phase of every clock period (a copy of ``benches/segment.spice``
-   saving those nodes, extracted core, run outside CI). From 30 us on, no node moved by more than
+   saving those nodes, extracted core, run outside CI on the circuits of commit d307429). From 30 us on, no node moved by more than
    1.2 uV at tt_1v80_27C, 3 uV at ff_2v00_85C and 13 uV at ss_1v60_0C (VREF) from its value just
    before the release. From 24 us on the largest move was 28 uV at tt. The reset now ends at
    30 us, which takes a 128-cycle segment from 174 to 158 simulated cycles. Each channel segment
@@ -270,6 +270,14 @@ Supply ripple and integrator window at the fast corner
    above. With the present settings and residue-corrected segments the same point moves by
    0.09 count (clean -107.229, disturbed -107.140) with no wrong decision, and INT keeps at least
    326 mV of headroom in every channel segment at ff (``signoff sim``, schematic).
+
+Clean ripple run read as disturbed
+   The first check of VDD's peak-to-peak on the pin failed a clean ripple run at ff_2v00_85C with
+   5.8 mV against the 5 mV allowed (4.0 mV at tt, 2.6 mV at ss). The channel's own current spikes
+   at the clock edges, under a nanosecond long, cross the 10 ohm of the supply. The segment deck
+   now reads VDD through a 100 ns probe filter (a unity buffer, 1 kOhm and 100 pF, which loads
+   nothing), which passes the 100 kHz ripple and the edge steps. A clean ff segment then read
+   0.1 mV and the disturbed one 69.0 mV (``signoff sim`` of the ripple bench at 64 cycles).
 
 Ripple runs stopped with a time step too small
    The first ripple bench tied TEST_ZERO and TEST_GAIN straight to a 0 V source, and all four runs

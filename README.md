@@ -35,11 +35,9 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit 251b431 on 2026-12-23
+The figures below come from the `.ci/run` in a clean clone of commit 5a75e37 on 2026-12-23
 (`signoff run` on both configurations, each ending in SIGNOFF PASS), except the rows marked
-`make core`, which come from one run of that target on the same layout. Its figures equal those
-of the clean-clone CI of commit 0737373 to every printed digit: the circuits are unchanged, and
-the leaves redrawn with wires in commit ec31191 kept every netlist byte-identical. In both
+`make core`, which come from one run of that target on the same layout (commit 13a268c). In both
 configurations the input core is simulated from its drawn layout with the capacitance extracted;
 signoff/woomet.toml takes the extraction with the parallel units merged
 (build/layout/core_merged.spice), and the integrator, comparator, clock generator and test pairs
@@ -50,14 +48,14 @@ build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | tt_1v80_27C | extracted core, other blocks schematic |
-| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | ss_1v60_0C | the same |
-| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | ff_2v00_85C | the same |
+| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.68, 0.01, 0.15 | tt_1v80_27C | extracted core, other blocks schematic |
+| the same | 2 counts of 256 | 0.18, 0.84, 0.80 | ss_1v60_0C | the same |
+| the same | 2 counts of 256 | 1.38, 0.48, 0.63 | ff_2v00_85C | the same |
 | wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | the same |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 (channel), 162.4 (ripple) | ss_1v60_0C | the same |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.08 and 0.02 (ss), 0.01 and 0.10 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.54 | tt_1v80_27C | the same |
-| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.82 | ss_1v60_0C | the same |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 170.3 (channel), 162.3 (ripple) | ss_1v60_0C | the same |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 and 0.03 (ss), 0.02 and 0.01 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.64 | tt_1v80_27C | the same |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.76 | ss_1v60_0C | the same |
 | input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | tt_1v80_27C | extracted core and test pairs |
 | residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | tt_1v80_27C | the same |
 | input-node movement, x = -5% to +5% | 0.5 mV | 0.0056 | ff_2v00_85C | extracted (c) |
@@ -68,26 +66,30 @@ build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin
 | PMOS flip ratio (R9) | 0.15 % | 0.012 | ss_1v60_0C | extracted (c) |
 | VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | extracted (c) |
 | VREF against VDD/2 (R7) | 30 mV | below 1e-8 | every corner | extracted (c) |
-| CLK rise to PHI2 rise (R7) | 40 ns | 31.9 | ss_1v60_0C | schematic |
-| PHI1 to PHI2 gap | at least 0 ns | 0.28 | ff_2v00_85C | schematic |
+| CLK rise to PHI2 rise (R7) | 40 ns | 34.5 | ss_1v60_0C | schematic |
+| PHI1 to PHI2 gap (D8) | at least 1 ns | 1.76 | ff_2v00_85C | schematic |
 | comparator decisions at +-1 mV | 0 errors | 0 | every corner | schematic |
 | select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C | schematic |
 | select switch off-current | 10 nA | 0.22 | ff_2v00_85C | schematic |
 | gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | schematic |
-| core area | | 155,075 um2 | | layout |
-
-| model against transistors, x = -5%, 0, +5%, 256-cycle segments from reset | 1 count of 256 | 0.285 | tt_1v80_27C | model and extracted core |
-| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.24 | tt_1v80_27C | model |
-| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30725 | tt_1v80_27C | model |
-| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0043 | tt_1v80_27C | model, estimate from .noise |
+| model against transistors, x = -5%, 0, +5% and +10%, 128-cycle segments from reset, model noiseless | 1 count of 256 | 0.244 | tt_1v80_27C | model and extracted core |
+| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.34 | tt_1v80_27C | model |
+| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30688 | tt_1v80_27C | model |
+| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0044 | tt_1v80_27C | model, estimate from .noise |
+| dead band, widest flat of a noiseless ramp across D = 0 (stretch, D7), not met | 0.01 % of x | 0.013 | tt_1v80_27C | model |
 | counter bench failures, RTL at windows of 16 to 8192 and the model at 256 and 8192 | 0 | 0 | no corner | Icarus |
 | unknown counter outputs after reset, RTL and gates | 0 | 0 | no corner | Icarus |
 | counter setup and hold slack, 5% derate | at least 0 ns | 496.3 and 0.19 | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed |
 | routing, DRC, antenna and electrical violations of the counter | 0 | 0 | | routed |
+| counter supply current at 1 MHz, BIT toggling each cycle (D10) | | 3.91 uA (7.03 uW) | tt_025C_1v80 Liberty | routed |
+| core area | | 155,075 um2 | | layout |
 
 The density rows hold with a zero stored at the tester's 1.8 V and 27 C, and the rows of the zero
 procedure under mismatch hold at the supply and temperature limits after three sizing attempts
-(doc/failures.rst). What is still open is listed in `signoff/pending`.
+(doc/failures.rst). The counter's own 3.9 uA is not in the supply row, whose cosimulated counter
+draws nothing; with it the channel takes 48.5 uA at tt_1v80_27C and x = -5%, against 55. What is
+still open is listed in `signoff/pending`, including the dead band, which the conductance at INT
+sets (see the channel model below).
 
 ## Blocks
 
@@ -162,14 +164,22 @@ VALID for one window; a VALID within two CLK rises of the change still belongs t
 
 ## How the channel is measured
 
-Each channel segment is its own ngspice process: a supply ramp, a reset of 46 us, then one counter
-window. The density of a segment is its count plus its integrator residue,
+Each channel segment is its own ngspice process: a supply ramp, a reset of 30 us, then one counter
+window of 128 cycles (130 in the ripple runs, 13 whole periods of the 100 kHz ripple). The density
+of a segment is its count plus its integrator residue,
 D = (N1 - N0)/N + (V_end - V_start)/(N P), where V is INT 60 ns after a CLK rise and the packet P is
 half the difference between the mean INT step of a source cycle and of a sink cycle in the same
-run. This removes the quantization of a short window, so 256 cycles serve. The bench also checks the
+run. This removes the quantization of a short window, so 128 cycles serve. The bench also checks the
 counter's code against the bits of BIT, counts the cycles whose retimed bit disagrees with the sign
 of INT - VREF at the CLK rise where it exceeds 10 mV, and takes the smallest headroom of INT
 against the 0.3 V that the cascoded sink and source need.
+
+A segment is rejected unless its log holds no error or failed-measure line, every CODE level lies
+within 0.1 V of 0 or 1 V, and its echoes agree with the `.param` lines of its own deck: x, cycles,
+release and temperature, the sensor and reference resistances as simulated with their tc1, the
+TEST pin levels over the window, the supply current above the sensor, reference and bias currents
+it includes, and the peak-to-peak of VDD through a 100 ns probe filter (60 to 80 mV in a disturbed
+ripple run, under 5 mV in a clean one, where the supply level is checked too).
 
 The density rows run the production test: the zero pair straight and crossed at 1.8 V and 27 C
 with the corner's process, then the sensor at x = -5%, 0 and +5% at the corner's supply and
@@ -182,10 +192,20 @@ period, with the counter's RTL inside. Its equations are those of the architectu
 inputs behind R_IN, the subtraction COPY_GAIN (FLIP Iref - Is), Ir = Iref/8 with its sink and
 source ratios and their conductance at INT, the integrator with the bit-change charge, and a
 seeded noise current from the core's .noise spectrum. `make model` fits every parameter from
-block runs at tt_1v80_27C on the corner's cells (benches/model.py), runs the model and three
-transistor segments from reset, and prints both. The model and the transistors agreed within
-0.285 count of 256 (make model on commit ec31191). doc/datasheet.md lists the fitted parameters.
-`make records` runs what is too long for CI on the model.
+block runs at tt_1v80_27C on the corner's cells (benches/model.py), then runs the model without
+its noise and four transistor segments of 128 cycles from reset, at x = -5%, 0 and +5%, where
+R_IN, COPY_GAIN and FLIP are fitted, and at +10%, off the fit points. The model refuses to
+compile unless every fitted parameter is given and no unknown one is. In the CI of commit
+5a75e37 the two agreed within 0.244 count of 256 (0.060 at +10%). doc/datasheet.md lists the
+fitted parameters and what the model leaves out. `make records` runs what is too long for CI on
+the model.
+
+The conductance at INT (5.6 nS fitted, against 5.33 pF) leaks 1.06e-3 of INT's offset a period,
+so the first-order loop locks its pattern over a band of inputs around D = 0. The model_window
+bench ramps a noiseless model across D = 0 in steps of 0.001% of x with 8192-cycle windows and
+prints the widest flat: 0.013% of x in the CI of commit 5a75e37, as the loop estimate of
++-0.0066% predicts, against the stretch target of 0.01%, the resolution that the specification
+asks for. The integrator's own conductance and the DAC halves' output conductance set it.
 
 ## Planted faults
 
@@ -218,14 +238,13 @@ segment against the law, with no zero correction, and its wrong decisions and IN
 | `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples (`runs/mismatch.toml`) |
 | `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
 | `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
-| `make unit` | tests of the segment and zero-procedure measurements, the model and its fit, and the merge of the extracted core |
+| `make unit` | tests of the segment and zero-procedure readers on recorded logs, the model and its fit, and the merge of the extracted core |
 | `make png` | the layout picture of this README, from the GDS with KLayout |
-
-| `make model` | fits the channel model at tt_1v80_27C and compares it with three transistor segments |
+| `make model` | fits the channel model at tt_1v80_27C and compares it with four transistor segments |
 | `make records` | the model's linearity from -9% to +11% of x and two records of 1024 windows (`runs/records.toml`) |
 | `make tester` | the production test on transistors (1024-cycle windows) and on the model (8192) (`runs/tester.toml`) |
 | `make counter` | the counter bench and the reset test in Icarus |
-| `make counter_flow` | the counter through the stock OpenROAD flow, with slack and violations |
+| `make counter_flow` | the counter through the stock OpenROAD flow, with slack, violations and supply current |
 | `make plots` | the datasheet's plots, from a finished sign-off and `make records` |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
@@ -261,9 +280,9 @@ ss_1v60_0C_rhigh_clow (res_high_po high, MIM low).
 | core_dc | vref_offset (R7) | 30 mV | 6.9e-09 | 3.6e-09 | 2.9e-09 | below 1e-9 | 5.5e-09 |
 | input_node | move | 0.5 mV | 0.0033 | 0.0068 | 0.0049 | 0.0043 | 0.0042 |
 | fvf_loop | phase_margin, worse loop | at least 55 deg | 71.0 | 72.2 | 71.6 | 71.5 | 71.3 |
-| kickback | charge (R5) | 1.0 fC | 0.177 | 0.101 | 0.642 | 0.245 | 0.799 |
-| clock | phi1_ns (R7) | 40 ns | 26.6 | 18.0 | 20.5 | 27.2 | 25.7 |
-| clock | gap_ns | at least 0 ns | 0.342 | 0.418 | 0.584 | 0.283 | 0.583 |
+| kickback | charge (R5) | 1.0 fC | 0.161 | 0.142 | 0.647 | 0.134 | 0.751 |
+| clock | phi1_ns (R7) | 40 ns | 28.2 | 20.1 | 23.1 | 28.7 | 28.3 |
+| clock | gap_ns (D8) | at least 1 ns | 2.00 | 2.46 | 3.19 | 1.75 | 3.19 |
 | comparator | errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | test_pairs | ron | 20 ohm | 6.58 | 8.32 | 12.6 | 5.61 | 12.6 |
 | test_pairs | leak_na | 10 nA | 0.0010 | 0.220 | 0.0010 | 0.220 | 0.0010 |
@@ -284,8 +303,11 @@ One segment each, before zero correction (law -107.79 at x = -5% and +97.52 at x
 | ss_1v60_0C_rhigh_clow | -5% | -108.03 | -108 | 280.3 mV | 0 | 87 mV |
 | ss_1v60_0C_rhigh_clow | +5% | 96.47 | 96 | 280.2 mV | 0 | 100 mV |
 
-No block stops working and no row is missed at any crossing. At the R7 crossing the packet is
-280 mV and INT keeps 87 mV of headroom. Before zero correction x = +5% reads 0.3 to 1.1 counts
+No block stops working and no row is missed at any crossing. The clock, comparator and kickback
+rows were rerun at every crossing once the clock generator's feedback inverters went to L = 4 um
+(`signoff sim runs/crossings.toml clock comparator kickback`, commit 5a75e37). The other rows
+and the segments are of commit 13a268c, before that change, and were not rerun. At the R7
+crossing the packet is 280 mV and INT keeps 87 mV of headroom. Before zero correction x = +5% reads 0.3 to 1.1 counts
 under the law at every crossing, while x = -5% is within 0.3, so a gain shortfall of about 0.3 to
 0.6% is left for the density rows to absorb.
 
@@ -316,20 +338,48 @@ attempts led here (doc/failures.rst); the row at 1.6 V, 0 C and x = -5% keeps th
 
 ## Run time
 
-A channel segment from reset is about 302 simulated cycles. Alone on a core it costs about 1.1 s of
-CPU a cycle at tt_1v80_27C on the extracted core with merged units, and 0.8 s on the core's
-schematic (reltol 1e-4 and no step limit, see doc/failures.rst). In the CI run, with 20 segments
-sharing 8 cores, the channel, ripple and supply segments took 1.20 to 1.35 s a cycle. The aim of
-0.4 s a cycle is missed after four settings were tried, and is listed as `cycle_time`.
+The whole `.ci/run` in a clean clone of commit 5a75e37 took 24 minutes of wall time and
+135 CPU-minutes on 8 cores (2026-12-23), against the aims of 30 minutes and 150 CPU-minutes;
+`.ci/run` prints both as its last line. The Makefile runs `nproc / 2` sign-off jobs at once and
+lets each command bench start two ngspice processes, so no more simulations run than cores.
 
-The whole `.ci/run` in a clean clone took 29 minutes of wall time, against the aim of 30, and
-206 CPU-minutes on 8 cores (commit 251b431, 2026-12-23), which `.ci/run` prints as its last line.
-On 2 cores its CPU time comes to about 105 minutes, inside CI's two hours. The aim of 150
-CPU-minutes is missed since the channel runs on the extracted core (122 CPU-minutes with the
-core's schematic, commit f0c2cfc, and 167 before the model and counter benches, commit 0737373),
-and is listed as `ci_cpu_time`.
+The transient segments take most of it. Each is its own ngspice process: a reset of 30 us, then
+128 cycles (130 in the ripple runs). The CPU-minutes are the sums of the seconds each segment
+printed in that run.
+
+| transient work of one CI | segments | simulated cycles | CPU-minutes |
+|---|---|---|---|
+| channel: 3 corners, 5 segments each | 15 | 2,370 | 57.8 |
+| ripple: 2 corners, 2 x, clean and disturbed | 8 | 1,280 | 30.6 |
+| supply: 64 cycles | 1 | 94 | 2.4 |
+| model: 4 transistor segments | 4 | 632 | 15.1 |
+| total transient | 28 | 4,376 | 105.9 |
+| the rest: build, unit tests, block benches, DC, mismatch samples, model fits and ramp, counter bench and flow, faults, core configuration | | | 29 |
+| whole CI | | | 135 |
+
+A segment cost 1.32 to 1.61 s of CPU a cycle with eight simulations on eight cores. Alone on a
+core it cost 1.1 s a cycle on the extracted core with merged units and 0.8 s on the core's
+schematic (reltol 1e-4 and no step limit, doc/failures.rst), against an aim of 0.4 s that four
+settings did not reach; it is listed as `cycle_time`.
+
+On 2 cores the Makefile runs one sign-off job of two processes at a time. As an estimate, not a
+run, the wall time is then about half the CPU-minutes, 68 minutes, plus the serial build and the
+counter's flow (about 3 minutes), plus half of the three rounds in which a corner's fifth channel
+segment runs alone (about 5 minutes), so about 76 minutes against CI's 120.
+
+At each corner one segment at x = -5% was run at 128 and at 256 cycles, outside CI on commit
+5a75e37's circuits (`benches/channel.py supply`, extracted core):
+
+| corner | density of 256, 128 cycles | density of 256, 256 cycles | difference | the same 128 at reltol 2.5e-5 |
+|---|---|---|---|---|
+| tt_1v80_27C | -107.785 | -107.713 | 0.072 | -107.785 |
+| ss_1v60_0C | -108.149 | -108.146 | 0.003 | -108.148 |
+| ff_2v00_85C | -107.339 | -107.289 | 0.050 | -107.339 |
+
+Every decision was right in all nine runs, and at reltol 2.5e-5 the code, the packet and the INT
+headroom (within 1 mV) were those of reltol 1e-4.
 
 `make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
-(commit 13a268c). On commit ec31191, with the three targets sharing the 8 cores, `make model`
-took 7 minutes of wall time, `make records` 12 and `make tester` 24. The counter bench and reset
-test take about 13 s, and the counter's flow about 80 s of wall time and 1.7 CPU-minutes.
+(commit 13a268c, 302-cycle segments of the time). On commit ec31191, with the three targets sharing
+the 8 cores, `make model` took 7 minutes of wall time, `make records` 12 and `make tester` 24. The
+counter bench and reset test take about 13 s, and the counter's flow about 2 minutes of wall time.

@@ -63,17 +63,16 @@ on-chip test pairs and the counter.
 
 Every figure names the run that made it and its source. The runs are:
 
-- **CI 251b431**: `.ci/run` in a clean clone of commit 251b431 on 2026-12-23, `signoff run` on
+- **CI 5a75e37**: `.ci/run` in a clean clone of commit 5a75e37 on 2026-12-23, `signoff run` on
   signoff/woomet.toml and signoff/core.toml, which ended in SIGNOFF PASS for both. The input core
   is simulated from its extracted capacitance (build/layout/core_merged.spice), and the other
-  blocks from their schematics with junction areas and estimated wire loads. Its figures equal
-  those of the clean-clone CI of commit 0737373 to every printed digit, since the circuits are
-  unchanged. The leaves were redrawn with wires in commit ec31191, and every leaf's netlist stayed
-  byte-identical.
+  blocks from their schematics with junction areas and estimated wire loads. Channel and model
+  segments are 128 cycles from a 30 us reset, ripple segments 130.
 - **make core 13a268c**: `make core` on commit 13a268c, the core extracted with wire resistance.
 - **make mismatch 13a268c**: `make mismatch` on commit 13a268c, 200 fixed-seed samples.
-- **make model ec31191**, **make records ec31191**, **make tester ec31191**: those targets on
-  commit ec31191, model fitted at tt_1v80_27C from block runs on the extracted core.
+- **make records ec31191**, **make tester ec31191**: those targets on commit ec31191, model fitted
+  at tt_1v80_27C from block runs on the extracted core, with the clock generator before its
+  change for the 1 ns gap.
 - **counter ec31191**: `signoff sim signoff/woomet.toml counter counter_flow` on commit ec31191.
 
 Each corner name gives process, supply and temperature. ss_1v60_0C also carries high resistors
@@ -83,56 +82,61 @@ and capacitors, and ff_2v00_85C low ones.
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.62, 0.01, 0.01 | 1.38 | tt_1v80_27C | extracted core, other blocks schematic | CI 251b431 |
-| the same | 2 counts of 256 | 0.43, 0.94, 1.05 | 0.95 | ss_1v60_0C | the same | CI 251b431 |
-| the same | 2 counts of 256 | 1.19, 0.34, 0.41 | 0.81 | ff_2v00_85C | the same | CI 251b431 |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 251b431 |
+| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.68, 0.01, 0.15 | 1.32 | tt_1v80_27C | extracted core, other blocks schematic | CI 5a75e37 |
+| the same | 2 counts of 256 | 0.18, 0.84, 0.80 | 1.16 | ss_1v60_0C | the same | CI 5a75e37 |
+| the same | 2 counts of 256 | 1.38, 0.48, 0.63 | 0.62 | ff_2v00_85C | the same | CI 5a75e37 |
+| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 5a75e37 |
 | the same, 200 samples | 0.5 % of x | 0.264 | 0.236 | tt_1v80_27C | the same | make mismatch 13a268c |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ff_2v00_85C | extracted core, other blocks schematic | CI 251b431 |
-| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 251b431 |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ss_1v60_0C | extracted core, other blocks schematic | CI 5a75e37 |
+| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 5a75e37 |
 | the same, with wire resistance | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
-| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 251b431 |
+| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
 | the same, with wire resistance | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
-| supply current, sensor excitation included | 55 uA | 44.54 | 10.46 | tt_1v80_27C | extracted core, other blocks schematic | CI 251b431 |
-| model against transistors | 1 count of 256 | 0.285 | 0.715 | tt_1v80_27C | model and extracted core | CI 251b431 |
-| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0043 | 0.0057 | tt_1v80_27C | model, noise estimated from .noise | CI 251b431 |
-| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 251b431 |
-| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 251b431 |
-| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 251b431 |
-| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 251b431 |
-| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 251b431 |
+| supply current, sensor excitation included | 55 uA | 44.64 | 10.36 | tt_1v80_27C | extracted core, other blocks schematic | CI 5a75e37 |
+| model against transistors, x = -5%, 0, +5%, +10% | 1 count of 256 | 0.244 | 0.756 | tt_1v80_27C | model and extracted core | CI 5a75e37 |
+| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0044 | 0.0056 | tt_1v80_27C | model, noise estimated from .noise | CI 5a75e37 |
+| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 5a75e37 |
+| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 5a75e37 |
+| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 5a75e37 |
+| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 5a75e37 |
+| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 5a75e37 |
 
 The density figure is given for each of x = -5%, 0 and +5%, and the margin is that of the worst.
-Each density is the count of a 256-cycle segment from reset plus its integrator residue, less one
+Each density is the count of a 128-cycle segment from reset plus its integrator residue, less one
 zero stored at 1.8 V and 27 C from the zero pair straight and crossed on the same die.
 
 ### Rows of the design review
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 251b431 |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 169.9 | 169.9 | ss_1v60_0C | the same | CI 251b431 |
-| the same, ripple segments | at least 0 mV | 162.4 | 162.4 | ss_1v60_0C | the same | CI 251b431 |
-| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 251b431 |
-| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 251b431 |
-| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 251b431 |
-| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 251b431 |
-| bit-dependent charge into INT | 1.0 fC a cycle | 0.82 | 0.18 | ss_1v60_0C | extracted core, comparator schematic | CI 251b431 |
-| CLK rise to PHI2 rise | 40 ns | 31.9 | 8.1 | ss_1v60_0C | schematic | CI 251b431 |
-| PHI1 to PHI2 gap | at least 0 ns | 0.28 | 0.28 | ff_2v00_85C | schematic | CI 251b431 |
-| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 251b431 |
-| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 251b431 |
-| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 251b431 |
-| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 251b431 |
-| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 251b431 |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 5a75e37 |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 170.3 | 170.3 | ss_1v60_0C | the same | CI 5a75e37 |
+| the same, ripple segments | at least 0 mV | 162.3 | 162.3 | ss_1v60_0C | the same | CI 5a75e37 |
+| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
+| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
+| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 5a75e37 |
+| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 5a75e37 |
+| bit-dependent charge into INT | 1.0 fC a cycle | 0.76 | 0.24 | ss_1v60_0C | extracted core, comparator schematic | CI 5a75e37 |
+| CLK rise to PHI2 rise | 40 ns | 34.5 | 5.5 | ss_1v60_0C | schematic | CI 5a75e37 |
+| PHI1 to PHI2 gap | at least 1 ns | 1.76 | 0.76 | ff_2v00_85C | schematic | CI 5a75e37 |
+| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 5a75e37 |
+| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 5a75e37 |
+| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 5a75e37 |
+| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 5a75e37 |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 5a75e37 |
 | the same, 200 samples | within 2 counts of 256 | -1.08, -1.92, 1.69, 1.63 | 0.08 | tt_1v80_27C | the same | make mismatch 13a268c |
-| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | CI 251b431 |
-| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30725 | 0.0045 | tt_1v80_27C | model | CI 251b431 |
+| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.34 | 1.66 | tt_1v80_27C | model | CI 5a75e37 |
+| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30688 | 0.0039 | tt_1v80_27C | model | CI 5a75e37 |
+| dead band, widest flat of a noiseless model ramp across D = 0 (stretch), not met | 0.01 % of x | 0.013 | -0.003 | tt_1v80_27C | model | CI 5a75e37 |
 
 ## Supply current and area
 
-The supply current is 44.54 uA at tt_1v80_27C and x = -5% (CI 251b431). It includes the sensor and
-reference excitation of about 20 uA and the 1 uA bias current, which all hang from VDD.
+The supply current is 44.64 uA at tt_1v80_27C and x = -5% (CI 5a75e37). It includes the sensor and
+reference excitation of 21.9 uA and the 1 uA bias current, which all hang from VDD. The counter is
+cosimulated and draws nothing in that run. The counter's flow puts its own current at 3.91 uA
+(7.03 uW at 1.8 V, 1 MHz, BIT toggling every cycle, RST and TEST static; typical Liberty
+tt_025C_1v80, routed, CI 5a75e37), so the channel with its counter takes about 48.5 uA, against
+55 uA.
 
 | block | area | source |
 |---|---|---|
@@ -194,8 +198,9 @@ period. It reads like the equations of the channel:
   G_SOURCE (V - VREF), as the bit says.
 - The integrator steps by T (Idiff + Idac + In) / C_INT, plus Q_TRANSITION / C_INT when the bit
   changes.
-- The comparator decides on V > VREF. Its own offset is not fitted, because it only shifts where
-  INT sits and leaves the density alone.
+- The comparator decides on V > VREF. Its own offset is not fitted. It shifts where INT sits, and
+  through the conductance at INT 1 mV of it moves the density by about 0.001 count of 256
+  (estimate from the fitted conductances, not simulated).
 - The counter is the RTL itself (rtl/window_counter.sv).
 - In is a seeded noise current with the white floor and the 1/f part of the core's .noise
   spectrum (model/current_noise.sv). ngspice's transient is noiseless, so every noise figure is an
@@ -206,10 +211,12 @@ corner's cells. The DC of core and test pairs (benches/model_core.spice) gives t
 subtraction, the DAC and its conductances, and each pair as the resistance that its follower
 sees. An AC run of INT with the integrator, core, comparator and wire load gives C_INT. The
 kickback bench gives Q_TRANSITION, and .noise of the core (benches/model_noise.spice) gives the
-noise. The bench then runs the model and three transistor segments from reset at x = -5%, 0 and
-+5%, each density taken as count plus integrator residue.
+noise. The model refuses to compile unless every fitted parameter is given and no unknown one is.
+The bench then runs the model with its noise off and four transistor segments of 128 cycles from
+reset, at x = -5%, 0 and +5%, where R_IN, COPY_GAIN and FLIP are fitted, and at +10%, off the fit
+points and inside the usable range. Each density is the count plus the integrator residue.
 
-The parameters fitted at tt_1v80_27C (make model ec31191):
+The parameters fitted at tt_1v80_27C (model bench of CI 5a75e37):
 
 | parameter | value | from |
 |---|---|---|
@@ -225,22 +232,24 @@ The parameters fitted at tt_1v80_27C (make model ec31191):
 | gain pair, sensor and reference side | 20,749.5 and 19,951.8 ohm | the same |
 | VREF, VRST | 0.9000 and 0.8979 V | the same |
 | C_INT | 5.328 pF | AC of INT with integrator, core, comparator and wire load |
-| Q_TRANSITION | -0.386 fC a bit change | kickback bench |
+| Q_TRANSITION | +0.130 fC a bit change | kickback bench |
 | noise floor | 4.07e-23 A2/Hz (6.4 pA/rtHz) | .noise of core, sink and source on INT averaged |
 | 1/f noise | 1.74e-20 A2, corner at 430 Hz | the same, fitted from 1 Hz to 10 kHz |
 
 | x | model (counts of 256) | transistors (counts of 256) | difference |
 |---|---|---|---|
-| -5% | -108.002 | -107.716 | 0.286 |
-| 0 | -0.519 | -0.539 | 0.020 |
-| +5% | 96.913 | 96.985 | 0.072 |
+| -5% | -107.913 | -107.785 | 0.128 |
+| 0 | -0.426 | -0.670 | 0.244 |
+| +5% | 97.004 | 96.995 | 0.009 |
+| +10% | 185.488 | 185.428 | 0.060 |
 
-These densities are raw, with no zero correction, and both start from the same reset (make model
-ec31191). The largest difference, 0.29 count at x = -5%, is the agreement figure.
+These densities are raw, with no zero correction, and both start from the same reset (model bench
+of CI 5a75e37). The largest difference, 0.24 count at x = 0, is the agreement figure. Before the
+clock generator's change for the 1 ns gap, Q_TRANSITION was -0.386 fC (make model ec31191).
 
 The transistor bench takes its packet from the INT steps 60 ns after each CLK rise, which catch
 the first 20 ns of the next bit's current and the charge of each steering change. It therefore
-reads 219 to 225 mV where the model's packet, Ir T / C, is 238 mV. The packet only scales the
+reads 220 to 228 mV where the model's packet, Ir T / C, is 238 mV. The packet only scales the
 residue term, so the densities agree all the same.
 
 `make records` runs what is too long for CI on the model fitted at tt_1v80_27C (make records
@@ -253,6 +262,38 @@ ec31191):
   rms 0.0038% and 0.0041% of x. The noise in them is the estimate from .noise, so these are
   estimates too. The model bench's own figure over 64 windows at x = 0 is 0.0043%.
 
+The model_window bench also ramps the noiseless model across D = 0 in steps of 0.001% of x, one
+8192-cycle window a step, and prints the widest span over which the code does not move. It reads
+0.013% of x (CI 5a75e37), from +0.010% to +0.022% of x, against the stretch target of 0.01%. The
+conductance at INT (G_OUT plus the mean of G_SINK and G_SOURCE, 5.6 nS, against 5.33 pF) leaks 1.06e-3 of INT's
+offset a period, and a first-order loop with that leak locks its pattern over about +-0.0066% of
+x around D = 0.
+
+### Not modelled
+
+The model leaves out the following. Each was checked against model/woomet_model.sv and its fit.
+
+- The comparator's offset, noise, delay and metastability. The decision is instant and exact.
+- The leak current's change within a period. It is taken at the INT level at the start of each
+  period.
+- The dependence of the bit-change charge on INT. Q_TRANSITION is one constant.
+- The leakage of the reset switch at INT. The integrator fit reads capacitance only.
+- The supply and temperature dependence of the core. Every core parameter is fixed at the fit
+  corner, and VDD and temperature reach only the external sensor and reference.
+- Mismatch. The model is the nominal die.
+- The sensor's own 1/f noise. The bench resistors carry thermal noise only, and the core's noise is
+  the .noise spectrum at x = 0 with INT held at VREF, white above 10 kHz and without 1/f below
+  0.1 Hz. The integrator, comparator and clock generator add none.
+- Conductances and ratios away from x = 0, and any nonlinearity of the input law beyond its fit at
+  x = -5% and +5%. The conductances at INT are linear, fitted at VREF -+ 0.25 V.
+- The difference between the two select switches. R_SELECT is their mean.
+- Settling of the pads and followers after RST or a TEST change. INT starts at VRST for every x,
+  where the transistors read INT - VREF at release of -8 to +11 mV from x = -5% to +10%.
+- Clipping of INT and loss of DAC headroom near the rails.
+- Supply ripple, the supply's source resistance and the supply current.
+- The clock phases and switching edges of the DAC. Its charge is the current times T, plus the
+  fitted bit-change charge.
+
 ## Window counter
 
 The counter (rtl/window_counter.sv) samples BIT on each CLK rise and counts N1 - N0 over 8192
@@ -262,7 +303,7 @@ for one window.
 
 | figure | value | run |
 |---|---|---|
-| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | CI 251b431 |
+| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | CI 5a75e37 |
 | reset test | 0 unknown outputs after reset, on the RTL and on a Yosys gate netlist | counter ec31191 |
 | flow | stock OpenROAD flow, sky130hd, 1 us clock; 345 cells, 51 flip-flops | counter ec31191 |
 | setup slack | 496.3 ns at ss_n40C_1v60 with a 5% derate | counter ec31191 |
@@ -273,8 +314,9 @@ The flow's `make lvs` fails as installed, so the routed counter has no LVS.
 
 ## Plots
 
-Density error against x after the stored zero. The points are the transistor segments of
-CI 251b431 at each corner; the line is the model through the test procedure with 8192-cycle
+Density error against x after the stored zero. The points are the 256-cycle transistor segments of
+the clean-clone CI of commit 251b431 at each corner, before the clock generator's change for the
+1 ns gap; the line is the model through the test procedure with 8192-cycle
 windows (make records ec31191).
 
 ![density error](density_error.png)
@@ -312,7 +354,9 @@ Every row of the specification is met. These items stay open in signoff/pending:
 
 | item | best figure | aim |
 |---|---|---|
-| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic) | 0.4 s |
-| ci_cpu_time | 206 CPU-minutes and 29 minutes of wall time on 8 cores (CI 251b431) | 150 CPU-minutes |
+| model_dead_band | 0.013 % of x, widest flat of the noiseless model ramp (CI 5a75e37) | 0.01 % of x |
+| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.32 to 1.61 s under CI's load (CI 5a75e37) | 0.4 s |
 | input_node_rc | 0.0065 mV and 71.2 deg with wire resistance (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
+| review_D1, review_D9, review_D16 | the stored zero at the ss and ff processes, the shortfall at x = -5%, and the split of the residue into nominal and sigma | next stage of the core |
+| review_D14, review_D15 | the planted slips and the resistance extraction of blocks not yet drawn | every block drawn |
