@@ -34,9 +34,10 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/netlist/core.spice: xschem/input_buffer.sch xschem/mirror_bank.sch
 
 # LOGIC
-# The benches count shorter windows than the product's 8192 cycles: 256 for the density segments,
-# 260 (26 ripple periods) for the ripple segments, 64 for the supply current and 1024 for the tester.
-BENCH_WINDOWS := 64 128 130 256 260 1024
+# The benches count shorter windows than the product's 8192 cycles: 128 for the channel and model
+# segments, 130 (13 ripple periods) for the ripple segments, 64 for the supply current, 256 for
+# make typ and 1024 for the tester.
+BENCH_WINDOWS := 64 128 130 256 1024
 rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv

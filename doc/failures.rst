@@ -277,7 +277,8 @@ Clean ripple run read as disturbed
    at the clock edges, under a nanosecond long, cross the 10 ohm of the supply. The segment deck
    now reads VDD through a 100 ns probe filter (a unity buffer, 1 kOhm and 100 pF, which loads
    nothing), which passes the 100 kHz ripple and the edge steps. A clean ff segment then read
-   0.1 mV and the disturbed one 69.0 mV (``signoff sim`` of the ripple bench at 64 cycles).
+   0.1 mV and the disturbed one 69.0 mV (``signoff sim`` of the ripple bench at 64 cycles and
+   x = +5%, extracted core, other blocks schematic).
 
 Ripple runs stopped with a time step too small
    The first ripple bench tied TEST_ZERO and TEST_GAIN straight to a 0 V source, and all four runs
