@@ -341,7 +341,10 @@ attempts led here (doc/failures.rst); the row at 1.6 V, 0 C and x = -5% keeps th
 The whole `.ci/run` in a clean clone of commit 5a75e37 took 24 minutes of wall time and
 135 CPU-minutes on 8 cores (2026-12-23), against the aims of 30 minutes and 150 CPU-minutes;
 `.ci/run` prints both as its last line. The Makefile runs `nproc / 2` sign-off jobs at once and
-lets each command bench start two ngspice processes, so no more simulations run than cores.
+lets each command bench start two ngspice processes, so no more simulations run than cores. A
+second clean-clone run, of commit 1619214, which only drops an unused counter build, gave the same
+figures in 23 minutes and 128 CPU-minutes, with at most 8 ngspice processes at once (counted every
+2 s).
 
 The transient segments take most of it. Each is its own ngspice process: a reset of 30 us, then
 128 cycles (130 in the ripple runs). The CPU-minutes are the sums of the seconds each segment
