@@ -18,7 +18,7 @@ SIGNOFF_JOBS := $(shell expr $(JOBS) / $(BENCH_JOBS))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl layout png plots typ corners mismatch crossings unit test core tester model records counter counter_flow
+.PHONY: all netlist rtl layout png plots typ int_balance corners mismatch crossings unit test core tester model records counter counter_flow
 all: netlist rtl layout
 
 # NETLISTS
@@ -128,11 +128,15 @@ core: netlist layout
 typ: all
 	signoff sim runs/typical.toml segment --corner $(TYPICAL) --out build/typ --at x=-0.05,0,0.05
 
+int_balance: all
+	signoff sim runs/typical.toml int_balance --corner $(TYPICAL) --out build/int_balance
+
 corners: all
 	signoff sim signoff/woomet.toml channel -j $(SIGNOFF_JOBS) -D bench_jobs=$(BENCH_JOBS) --out build/corners
 
 mismatch: all
 	signoff sim runs/mismatch.toml offset zero_procedure --samples 200 -j $(JOBS) --out build/mismatch
+	$(PYTHON) benches/mismatch_table.py build/mismatch | tee build/mismatch/tables.md
 
 # CROSSINGS
 # Made once outside CI, before the corners are closed.

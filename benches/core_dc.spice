@@ -30,7 +30,10 @@ vdsnkb dsnkb 0 {vdd}
 vdsrc dsrc 0 0
 vdsrcb dsrcb 0 {vdd}
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 * FLIP PAIR PROBE
 * The devices of the drawn core are renumbered in its extracted netlist, so the currents of the
@@ -42,11 +45,11 @@ eflip_in flip_in 0 xcore.xbuffer.pf1 0 1
 eflip_out flip_out 0 xcore.xbuffer.pf2 0 1
 vflip_in flip_in flip_in_drain 0
 vflip_out flip_out flip_out_drain 0
-xflip_in flip_in_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=14 W=120 nf=1
+xflip_in flip_in_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=20 W=120 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-xflip_out flip_out_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=14 W=120 nf=1
+xflip_out flip_out_drain flip_gate flip_supply flip_supply sky130_fd_pr__pfet_01v8 L=20 W=120 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1

@@ -28,10 +28,11 @@ module counter_case #(
     logic               test_gain = 1'b0;
     logic signed [14:0] code;
     logic               valid;
+    logic               swap;
 
     window_counter #(.WINDOW(WINDOW)) dut (
         .clk(clk), .rst(rst), .bitstream(bitstream), .test_zero(test_zero), .test_gain(test_gain),
-        .code(code), .valid(valid)
+        .code(code), .valid(valid), .swap(swap)
     );
 
     int      failures = 0;
@@ -59,7 +60,10 @@ module counter_case #(
     bit         withheld = 1'b0;
     int         expected_code = 0;
     bit         expected_valid = 1'b0;
+    bit         expected_swap = 1'b0;
     bit         restart;
+    bit         window_done = 1'b0;       // a whole window ended at this rise
+    bit         window_restarted = 1'b0;  // RST or a TEST change started a window at this rise
 
     int samples [0:WINDOW-1];
     int sample_next = 0;
@@ -71,6 +75,7 @@ module counter_case #(
         withheld = 1'b0;
         expected_code = 0;
         expected_valid = 1'b0;
+        expected_swap = 1'b0;
     endtask
 
     always @(posedge rst) clear_reference();
@@ -81,9 +86,12 @@ module counter_case #(
         for (int stage = SYNC_RISES + 1; stage > 1; stage--)
             pins_seen[stage] = pins_seen[stage-1];
         pins_seen[1] = {test_gain, test_zero};
+        window_done = 1'b0;
+        window_restarted = 1'b0;
 
         if (rst) begin
             clear_reference();
+            window_restarted = 1'b1;
         end else begin
             window_sum = window_sum + (bitstream ? 1 : -1) - samples[sample_next];
             samples[sample_next] = bitstream ? 1 : -1;
@@ -94,6 +102,7 @@ module counter_case #(
                 position = 0;
                 total = 0;
                 withheld = 1'b1;
+                window_restarted = 1'b1;
             end else begin
                 total = total + (bitstream ? 1 : -1);
                 position = position + 1;
@@ -105,9 +114,13 @@ module counter_case #(
                     withheld = 1'b0;
                     position = 0;
                     total = 0;
+                    window_done = 1'b1;
                 end
             end
         end
+
+        // Samples 0 to WINDOW/2 - 1 end the low phase.
+        expected_swap = (position >= WINDOW / 2);
     end
 
     // MONITOR
@@ -136,6 +149,56 @@ module counter_case #(
             valid_before = (valid === 1'b1);
         end
     end
+
+    // SWAP moves on the CLK fall, so it is compared three quarters of a period after each rise.
+    always @(posedge clk) begin
+        #(3 * PERIOD / 4);
+        if (checking && swap !== expected_swap)
+            fail($sformatf("swap %b, expected %b", swap, expected_swap));
+    end
+
+    // SWAP PHASES
+    // Every whole window, from the fall after the rise that starts it to the fall after the rise
+    // that starts the next, must hold WINDOW/2 CLK periods of each phase. RST between rises aborts
+    // the window it falls in.
+    int      low_periods = 0;
+    int      high_periods = 0;
+    bit      phases_counted = 1'b0;  // since a window start
+    realtime last_fall_time = 0.0;
+    logic    swap_seen[$];           // SWAP after each fall, from rise 1 on
+
+    always @(negedge clk)
+        last_fall_time = $realtime;
+
+    always @(posedge clk) begin
+        #(3 * PERIOD / 4);
+        if (checking) begin
+            if (window_done && phases_counted && (low_periods != WINDOW / 2 || high_periods != WINDOW / 2))
+                fail($sformatf("window of %0d low and %0d high periods", low_periods, high_periods));
+            if (window_done || window_restarted) begin
+                low_periods = 0;
+                high_periods = 0;
+                phases_counted = 1'b1;
+            end
+            if (swap === 1'b1)
+                high_periods++;
+            else
+                low_periods++;
+        end
+        swap_seen.push_back(swap);
+    end
+
+    always @(posedge rst) begin
+        phases_counted = 1'b0;
+        #1;
+        if (checking && swap !== 1'b0)
+            fail($sformatf("swap %b after RST rose", swap));
+    end
+
+    // Only RST may move SWAP between falls, and only low.
+    always @(swap)
+        if (checking && $realtime != last_fall_time && !(rst === 1'b1 && swap === 1'b0))
+            fail($sformatf("swap went %b between falls", swap));
 
     // STIMULUS
     function automatic logic next_bit();
@@ -205,6 +268,8 @@ module counter_case #(
         #(PERIOD / 16);
         if (code !== 15'sd0 || valid !== 1'b0)
             fail($sformatf("code %0d, valid %b during an RST pulse", code, valid));
+        if (swap !== 1'b0)
+            fail($sformatf("swap %b during an RST pulse", swap));
         rst = 1'b0;
         next_rise = rises + 1;
         @(posedge clk);
@@ -231,6 +296,24 @@ module counter_case #(
             fail($sformatf("%s: no valid at rise %0d", what, at));
         if (other != 0)
             fail($sformatf("%s: %0d valid strobes between rises %0d and %0d", what, other, first, at - 1));
+    endtask
+
+    // SWAP must be low after the falls that follow rise `start` and the WINDOW/2 - 1 rises after it,
+    // high after the
+    // next WINDOW/2 rises, and low again once the next window starts.
+    task automatic expect_phases(input int start, input string what);
+        logic wanted;
+        while (rises < start + WINDOW)
+            step();
+        step();
+        for (int rise = start; rise <= start + WINDOW; rise++) begin
+            wanted = (rise - start >= WINDOW / 2) && (rise - start < WINDOW);
+            if (swap_seen[rise - 1] !== wanted) begin
+                fail($sformatf("%s: swap %b after rise %0d, %0d rises into the window, expected %b",
+                               what, swap_seen[rise - 1], rise, rise - start, wanted));
+                break;
+            end
+        end
     endtask
 
     task automatic expect_pattern(input source_t pattern, input int expected, input string what);
@@ -261,6 +344,8 @@ module counter_case #(
         expect_valid(last, last + WINDOW, "first window");
         expect_valid(last + WINDOW + 1, last + 2 * WINDOW, "second window");
         expect_valid(last + 2 * WINDOW + 1, last + 3 * WINDOW, "third window");
+        expect_phases(last, "first window");
+        expect_phases(last + 2 * WINDOW, "third window");
 
         scenario = "directed patterns";
         expect_pattern(ONES, WINDOW, "all ones");
@@ -277,31 +362,37 @@ module counter_case #(
         step_to(WINDOW / 2);
         reset(3, last);
         expect_valid(last - 2, last + WINDOW, "window after RST");
+        expect_phases(last, "window after RST");
 
         scenario = "RST of one rise";
         step_to(WINDOW / 3);
         reset(1, last);
         expect_valid(last, last + WINDOW, "window after RST");
+        expect_phases(last, "window after RST");
 
         scenario = "RST pulse between rises";
         step_to(WINDOW / 4);
         pulse_reset(first);
         expect_valid(first, first + WINDOW - 1, "window after RST pulse");
+        expect_phases(first - 1, "window after RST pulse");
 
         scenario = "TEST_ZERO mid-window";
         step_to(WINDOW / 2);
         toggle_zero(first);
         expect_valid(first, first + SYNC_RISES + 2 * WINDOW, "window after the withheld one");
+        expect_phases(first + SYNC_RISES, "restarted window");
 
         scenario = "TEST_GAIN mid-window";
         step_to(WINDOW / 2);
         toggle_gain(first);
         expect_valid(first, first + SYNC_RISES + 2 * WINDOW, "window after the withheld one");
+        expect_phases(first + SYNC_RISES, "restarted window");
 
         scenario = "both TEST pins at once";
         step_to(WINDOW / 2);
         change(~{test_gain, test_zero}, first);
         expect_valid(first, first + SYNC_RISES + 2 * WINDOW, "window after the withheld one");
+        expect_phases(first + SYNC_RISES, "restarted window");
 
         scenario = "TEST change restarting on the last sample";
         if (WINDOW > SYNC_RISES + 1) begin
@@ -315,6 +406,7 @@ module counter_case #(
         toggle_gain(first);
         expect_valid(first, first, "window ending as the change is sampled");
         expect_valid(first + 1, first + SYNC_RISES + 2 * WINDOW, "window after the withheld one");
+        expect_phases(first + SYNC_RISES, "restarted window");
 
         scenario = "TEST change sampled one rise before the last";
         if (WINDOW > 2) begin
@@ -328,6 +420,7 @@ module counter_case #(
         step_to(0);
         toggle_gain(first);
         expect_valid(first, first + SYNC_RISES + 2 * WINDOW, "window after the withheld one");
+        expect_phases(first + SYNC_RISES, "restarted window");
 
         scenario = "two TEST changes in a row";
         step_to(WINDOW / 2);
@@ -375,6 +468,7 @@ module counter_case #(
         step(SYNC_RISES + 4);
         reset(3, last);
         expect_valid(first, last + WINDOW, "first window after RST, not withheld");
+        expect_phases(last, "first window after RST");
 
         scenario = "random";
         for (int rise = 0; rise < RANDOM_WINDOWS * WINDOW; rise++) begin

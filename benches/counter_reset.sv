@@ -25,34 +25,39 @@ module reset_case #(
 
     logic signed [14:0] code [0:1];
     logic               valid [0:1];
+    logic               swap [0:1];
     string              view [0:1] = '{"RTL", "gates"};
 
     window_counter #(.WINDOW(WINDOW)) rtl (
         .clk(clk), .rst(rst), .bitstream(bitstream), .test_zero(test_zero), .test_gain(test_gain),
-        .code(code[0]), .valid(valid[0])
+        .code(code[0]), .valid(valid[0]), .swap(swap[0])
     );
 
     window_counter_gates gates (
         .clk(clk), .rst(rst), .bitstream(bitstream), .test_zero(test_zero), .test_gain(test_gain),
-        .code(code[1]), .valid(valid[1])
+        .code(code[1]), .valid(valid[1]), .swap(swap[1])
     );
 
     int unknown_outputs = 0;
     bit done = 1'b0;
     bit checking = 1'b0;
-    bit seen [0:1][0:15];  // code bits 0 to 14, then valid
+    bit seen [0:1][0:16];  // code bits 0 to 14, valid, swap
     int seed = SEED;
     int rises = 0;
 
     task automatic check(input string when);
         for (int dut = 0; dut < 2; dut++)
-            for (int output_bit = 0; output_bit < 16; output_bit++) begin
+            for (int output_bit = 0; output_bit < 17; output_bit++) begin
                 logic  value;
                 string name;
                 value = (output_bit < 15) ? code[dut][output_bit] : valid[dut];
                 name = "valid";
                 if (output_bit < 15)
                     name = $sformatf("code[%0d]", output_bit);
+                if (output_bit == 16) begin
+                    value = swap[dut];
+                    name = "swap";
+                end
                 if ($isunknown(value) && !seen[dut][output_bit]) begin
                     seen[dut][output_bit] = 1'b1;
                     unknown_outputs++;

@@ -20,6 +20,7 @@ SENSOR_TC1 = 1.5e-3
 NOMINAL_TEMP = 27.0
 RESISTANCE_TOLERANCE = 1e-4  # relative, a step of 0.0001 in x
 TEST_LEVEL_TOLERANCE = 0.02  # V
+DESELECTED_LEAKAGE_UA = 0.01  # the select switches' leakage limit
 RIPPLE_DISTURBED_MV = (60.0, 80.0)  # 50 mV p-p of sine plus the 20 mV step at each CLK edge
 RIPPLE_CLEAN_MV = 5.0  # on the filtered VDD probe of the deck
 SPAN_TOLERANCE = 0.1e-6  # meas reports the first time point at or after its 'to'
@@ -214,10 +215,17 @@ def check_request(conditions, request):
         raise RunError(f"ripple is asked as {asked['ripple']}, not 0 or 1")
 
     # supply current against the excitation it includes
-    excitation = conditions["sensor_current"] + conditions["reference_current"] + conditions["bias_current"]
-    if min(conditions["sensor_current"], conditions["reference_current"], conditions["bias_current"]) <= 0:
-        raise RunError(f"the excitation currents are {conditions['sensor_current']:.4g}, "
-                       f"{conditions['reference_current']:.4g} and {conditions['bias_current']:.4g} uA")
+    # An external pair that a TEST pin deselects carries only the leakage of its select switches,
+    # of either sign.
+    external = (conditions["sensor_current"], conditions["reference_current"])
+    excitation = sum(external) + conditions["bias_current"]
+    if asked["test_zero"] or asked["test_gain"]:
+        if max(abs(current) for current in external) > DESELECTED_LEAKAGE_UA or conditions["bias_current"] <= 0:
+            raise RunError(f"with the external pair deselected the excitation currents are "
+                           f"{external[0]:.4g}, {external[1]:.4g} and {conditions['bias_current']:.4g} uA")
+    elif min(*external, conditions["bias_current"]) <= 0:
+        raise RunError(f"the excitation currents are {external[0]:.4g}, {external[1]:.4g} and "
+                       f"{conditions['bias_current']:.4g} uA")
     if not conditions["idd"] > excitation:
         raise RunError(f"the supply current {conditions['idd']:.4g} uA is no more than the "
                        f"{excitation:.4g} uA of excitation it includes")

@@ -26,7 +26,10 @@ vdsnkb dsnkb 0 0
 vdsrc dsrc 0 0
 vdsrcb dsrcb 0 {vdd}
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP PHASE, SET IN .CONTROL
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 * TEST CURRENTS AT THE INPUT NODE AND AT Y
 * The core has no port at Y, so the loop is not cut. Each loop closes through exactly two nodes,
@@ -39,33 +42,42 @@ iinj_yr 0 xcore.yr dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xs) v(xr) v(xcore.xbuffer.ys) v(xcore.yr)
+save v(xs) v(xr) v(xcore.xbuffer.ys) v(xcore.yr) v(vdd)
 
-* Y of the sensor side is inside the buffer, Y of the reference side is the core's YR.
-set ynode = xcore.xbuffer.ys
-foreach side s r
-  alter @iinj_x{$side}[acmag]=1
-  ac dec 40 10 1g
-  let zxx = v(x{$side})
-  let zyx = v($ynode)
-  set xplot = $curplot
-  alter @iinj_x{$side}[acmag]=0
-  alter @iinj_y{$side}[acmag]=1
-  ac dec 40 10 1g
-  alter @iinj_y{$side}[acmag]=0
-  let loop = -v(x{$side})*{$xplot}.zyx/({$xplot}.zxx*v($ynode))
-  let loop_mag = mag(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac ugf when loop_mag=1 fall=1
-  meas ac crossing_phase find loop_phase when loop_mag=1 fall=1
-  let loop_gain_db = db(loop_mag[0])
-  let ugf_mhz = ugf/1e6
-  let phase_margin = 180 + crossing_phase
-  echo "loop_gain_db = $&loop_gain_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "phase_margin = $&phase_margin"
-  wrdata loop_{$side}.txt loop_mag loop_phase
-  set ynode = xcore.yr
+* Y of the sensor side is inside the buffer, Y of the reference side is the core's YR. The swap
+* puts the other device of each pair into the loop, so both phases are measured.
+op
+let value = v(vdd)
+set supply = $&value
+foreach phase 0 1
+  if $phase = 1
+    alter vswap dc=$supply
+  end
+  set ynode = xcore.xbuffer.ys
+  foreach side s r
+    alter @iinj_x{$side}[acmag]=1
+    ac dec 40 10 1g
+    let zxx = v(x{$side})
+    let zyx = v($ynode)
+    set xplot = $curplot
+    alter @iinj_x{$side}[acmag]=0
+    alter @iinj_y{$side}[acmag]=1
+    ac dec 40 10 1g
+    alter @iinj_y{$side}[acmag]=0
+    let loop = -v(x{$side})*{$xplot}.zyx/({$xplot}.zxx*v($ynode))
+    let loop_mag = mag(loop)
+    let loop_phase = 180/pi*cph(loop)
+    meas ac ugf when loop_mag=1 fall=1
+    meas ac crossing_phase find loop_phase when loop_mag=1 fall=1
+    let loop_gain_db = db(loop_mag[0])
+    let ugf_mhz = ugf/1e6
+    let phase_margin = 180 + crossing_phase
+    echo "loop_gain_db = $&loop_gain_db"
+    echo "ugf_mhz = $&ugf_mhz"
+    echo "phase_margin = $&phase_margin"
+    wrdata loop_{$side}_phase{$phase}.txt loop_mag loop_phase
+    set ynode = xcore.yr
+  end
 end
 .endc
 .end

@@ -25,7 +25,10 @@ vdsnkb dsnkb 0 0
 vdsrc dsrc 0 0
 vdsrcb dsrcb 0 {vdd}
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 .control
 set num_threads=1

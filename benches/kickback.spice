@@ -37,7 +37,10 @@ rclock clock_source clk 50
 vrst rst 0 0
 
 * CORE, COMPARATOR AND CLOCK
-xcore vdd 0 ibias sense ref int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias sense ref int vref vrst dsnk dsnkb dsrc dsrcb swap core
 xcomparator vdd 0 int inm phi1 phi1b phi2 phi2b rst bit dsnk dsnkb dsrc dsrcb comparator
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen
 

@@ -34,7 +34,10 @@ vdsnkb dsnkb 0 {vdd}
 vdsrc dsrc 0 0
 vdsrcb dsrcb 0 {vdd}
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 btemperature temperature_value 0 v=temper
 

@@ -26,7 +26,10 @@ vint drive int dc 0 ac 1
 vclk clk 0 0
 vrst rst 0 0
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 xintegrator vdd 0 int vrst rst integrator
 xcomparator vdd 0 int vref phi1 phi1b phi2 phi2b rst bit dsnk dsnkb dsrc dsrcb comparator
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clock_gen

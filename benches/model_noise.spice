@@ -29,7 +29,10 @@ vdsnkb dsnkb 0 {vdd*(1-sinking)}
 vdsrc dsrc 0 {vdd*(1-sinking)}
 vdsrcb dsrcb 0 {vdd*sinking}
 
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+* SWAP HELD IN THE FIRST PHASE
+vswap swap 0 0
+
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 * INPUT OF THE NOISE ANALYSIS
 * Only the output noise is read, so the input is a source on a node of its own.

@@ -34,13 +34,25 @@ READINGS = [
     ("hot_minus", HOT, {"x": MINUS}),
 ]
 DEFAULTS = {"x": 0.0, "r0": 20e3, "test_zero": 0, "test_gain": 0}
+# one ngspice process for each supply and temperature
+GROUPS = (("tester", TESTER), ("cold", COLD), ("hot", HOT))
 JUDGED = ("cold_zero", "cold_minus", "hot_zero", "hot_minus")
 # The input core comes from signoff drawn, as one cell, or as its two schematic leaves.
 CELLS = (("core", "test_pairs"), ("input_buffer", "mirror_bank", "test_pairs"))
 
 LOG_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-PRINTED = ("sink_current", "source_current", "temperature", "supply", "sensor_x", "sensor_r0",
-           "test_zero_level", "test_gain_level", "sensor_resistance", "reference_resistance")
+MARKER = re.compile(r"^(reading|nominal) (\w+)\s*$")
+# DAC currents of the two swap phases, on this die and on the nominal one
+CURRENTS = ("sink_current", "source_current", "sink_current_second", "source_current_second")
+# The DC of a capacitance extraction is the schematic's, where the two phases of the nominal die
+# balance alike, so its readings take the first phase alone.
+NOMINAL_CURRENTS = ("nominal_sink_current", "nominal_source_current")
+PRINTED = CURRENTS + NOMINAL_CURRENTS + (
+    "temperature", "supply", "sensor_x", "sensor_r0", "test_zero_level", "test_gain_level",
+    "sensor_resistance", "reference_resistance")
+# the reading at the tester's conditions that each judged row drifts from
+TESTER_READING = {"cold_zero": "test_zero", "cold_minus": "test_minus", "hot_zero": "test_zero",
+                  "hot_minus": "test_minus"}
 
 
 class BenchError(Exception):
@@ -67,9 +79,108 @@ def deck_text(header, netlist, conditions, parameters):
     return decks.assemble(TEMPLATE, header, netlist, dict(DEFAULTS, **parameters), vdd, temp)
 
 
+# Each half of the DAC in turn, as the control sources of the template
+SINKING = (("vdsnk", 1), ("vdsnkb", 0), ("vdsrc", 0), ("vdsrcb", 1))
+SOURCING = (("vdsnk", 0), ("vdsnkb", 1), ("vdsrc", 1), ("vdsrcb", 0))
+DRAWS = """* Threshold shifts of the select switches and body resistance of units in each string. They come
+* from test_pairs because the devices of the drawn core are renumbered in its extracted netlist.
+let draw_select_sense = @m.xpairs.xmsense.msky130_fd_pr__pfet_01v8_hvt[delvto]
+let draw_select_reference = @m.xpairs.xmref.msky130_fd_pr__pfet_01v8_hvt[delvto]
+let draw_zero_a = @r.xpairs.xrza1.rbody[resistance]
+let draw_zero_b = @r.xpairs.xrzb25.rbody[resistance]
+let draw_gain_sense = @r.xpairs.xrgs13.rbody[resistance]
+let draw_gain_reference = @r.xpairs.xrgr13.rbody[resistance]
+print draw_select_sense draw_select_reference draw_zero_a draw_zero_b draw_gain_sense draw_gain_reference
+"""
+
+
+def control_text(conditions, readings):
+    """Every reading of one supply and temperature, this die first and then the nominal one."""
+    vdd = conditions[0]
+
+    def dac(levels):
+        return [f"alter {source} dc={vdd * level}" for source, level in levels]
+
+    def reading(name, parameters, prefix, marker):
+        parameters = dict(DEFAULTS, **parameters)
+        lines = [f'echo "{marker} {name}"',
+                 f"alter rsensor = {parameters['r0'] * (1 + parameters['x'])}",
+                 f"alter rreference = {parameters['r0']}",
+                 f"alter vx dc={parameters['x']}",
+                 f"alter vr0 dc={parameters['r0']}",
+                 f"alter vtest_zero dc={vdd * parameters['test_zero']}",
+                 f"alter vtest_gain dc={vdd * parameters['test_gain']}",
+                 "alter vswap dc=0"]
+        lines += dac(SINKING) + ["op", f"let {prefix}sink_current = i(eint)", f"print {prefix}sink_current"]
+        if not prefix:
+            lines += ["let temperature = v(temperature_value)", "let supply = v(vdd)",
+                      "let sensor_x = v(x_value)", "let sensor_r0 = v(r0_value)",
+                      "let test_zero_level = v(test_zero)", "let test_gain_level = v(test_gain)",
+                      "print temperature supply sensor_x sensor_r0 test_zero_level test_gain_level",
+                      "* the resistor's own parameter leaves out tc1, so each is its drop over its current",
+                      "let sensor_resistance = (v(vdd) - v(sense)) / @rsensor[i]",
+                      "let reference_resistance = (v(vdd) - v(ref)) / @rreference[i]",
+                      "print sensor_resistance reference_resistance"]
+            lines += DRAWS.splitlines()
+        lines += dac(SOURCING) + ["op", f"let {prefix}source_current = i(eint)", f"print {prefix}source_current"]
+        if not prefix:
+            lines += [f"alter vswap dc={vdd}", "op", "let source_current_second = i(eint)",
+                      "print source_current_second"]
+            lines += dac(SINKING) + ["op", "let sink_current_second = i(eint)", "print sink_current_second"]
+        return lines
+
+    lines = [".control", "set num_threads=1"]
+    for name, parameters in readings:
+        lines += reading(name, parameters, "", "reading")
+
+    # The nominal die: reset restores every source of the deck and keeps this sample's draws.
+    lines += ["alterparam MC_MM_SWITCH=0", "reset"]
+    for name, parameters in readings:
+        lines += reading(name, parameters, "nominal_", "nominal")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def group_deck(header, netlist, conditions, readings):
+    """One deck for the readings that share a supply and temperature."""
+    text = deck_text(header, netlist, conditions, {})
+    if not text.endswith(".end\n"):
+        raise BenchError("the assembled deck has no .end")
+    return text[:-len(".end\n")] + control_text(conditions, readings) + ".end\n"
+
+
 def run_deck(folder, text):
-    lines, _ = decks.run_ngspice(folder, "reading.spice", text, 10)
+    lines, _ = decks.run_ngspice(folder, "readings.spice", text, 10)
     return lines
+
+
+def split_log(lines, names):
+    """The lines of each reading, its own section followed by its nominal one."""
+    lines = list(lines)
+    try:
+        density.check_log(lines)
+    except density.RunError as error:
+        raise BenchError(str(error))
+    sections, current = {}, None
+    for line in lines:
+        marker = MARKER.match(line)
+        if marker:
+            current = (marker.group(1), marker.group(2))
+            if current in sections:
+                raise BenchError(f"the {current[0]} section of {current[1]} appears twice")
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    out = {}
+    for name in names:
+        for kind in ("reading", "nominal"):
+            if (kind, name) not in sections:
+                raise BenchError(f"the log has no {kind} section of {name}")
+        out[name] = sections[("reading", name)] + sections[("nominal", name)]
+    extra = {name for _, name in sections} - set(names)
+    if extra:
+        raise BenchError(f"the log holds readings that were not asked for: {', '.join(sorted(extra))}")
+    return out
 
 
 # LOG OF A READING
@@ -103,6 +214,12 @@ def balance(sink, source):
     if not IR_RANGE[0] <= 0.5 * step <= IR_RANGE[1]:
         raise BenchError(f"sink {sink:.4g} A and source {source:.4g} A give Ir = {0.5 * step:.4g} A")
     return (sink + source) / step
+
+
+def swap_balances(values):
+    """Densities of the two swap phases of one reading."""
+    return (balance(values["sink_current"], values["source_current"]),
+            balance(values["sink_current_second"], values["source_current_second"]))
 
 
 def check_conditions(values, conditions, parameters):
@@ -170,6 +287,22 @@ def procedure_figures(densities, sensors):
     return figures
 
 
+def split_figures(densities, nominal, sensors, phases):
+    """Each judged row's nominal value and its drift from the tester's reading, and the offset that
+    the swap cancels, in counts of 256."""
+    figures = dict(procedure_figures(densities, sensors))
+    nominal_figures = dict(procedure_figures(nominal, sensors))
+    out = []
+    for name in JUDGED:
+        out.append((f"nominal_{name}", nominal_figures[f"residue_{name}"]))
+        out.append((f"drift_{name}", figures[f"residue_{name}"] - figures[f"residue_{TESTER_READING[name]}"]))
+    for name in ("test_zero", "test_minus"):
+        out.append((f"nominal_{name}", nominal_figures[f"residue_{name}"]))
+    first, second = phases["test_zero"]
+    out.append(("swap_offset", 0.5 * COUNTS * (first - second)))
+    return out
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in
@@ -178,24 +311,29 @@ def main():
         print(f"zero_procedure: environment of signoff missing: {error}", file=sys.stderr)
         return 2
 
-    readings, densities, sensors = {}, {}, {}
+    readings, densities, nominal, phases, sensors = {}, {}, {}, {}, {}
     try:
-        for name, conditions, parameters in READINGS:
-            text = deck_text(header, netlist, conditions, parameters)
-            values = read_log(run_deck(os.path.join(folder, name), text))
-            check_conditions(values, conditions, parameters)
-            readings[name] = values
-            densities[name] = balance(values["sink_current"], values["source_current"])
-            sensors[name] = values["sensor_x"]
+        for group, conditions in GROUPS:
+            asked = [(name, parameters) for name, step, parameters in READINGS if step == conditions]
+            text = group_deck(header, netlist, conditions, asked)
+            sections = split_log(run_deck(os.path.join(folder, group), text), [name for name, _ in asked])
+            for name, parameters in asked:
+                values = read_log(sections[name])
+                check_conditions(values, conditions, parameters)
+                readings[name] = values
+                phases[name] = swap_balances(values)
+                densities[name] = 0.5 * sum(phases[name])
+                nominal[name] = balance(values["nominal_sink_current"], values["nominal_source_current"])
+                sensors[name] = values["sensor_x"]
         check_same_die(readings)
-        figures = procedure_figures(densities, sensors)
+        figures = procedure_figures(densities, sensors) + split_figures(densities, nominal, sensors, phases)
     except (BenchError, decks.DeckError) as error:
         print(f"zero_procedure: {error}", file=sys.stderr)
         return 1
 
     for name, conditions, _ in READINGS:
         print(f"reading {name}: {conditions[0]} V, {conditions[1]} C, x {sensors[name]:+.3f}, "
-              f"density {COUNTS * densities[name]:.4f} of 256")
+              f"density {COUNTS * densities[name]:.4f} of 256, nominal die {COUNTS * nominal[name]:.4f}")
     for name, value in figures:
         print(f"{name} = {value:.5f}")
     return 0

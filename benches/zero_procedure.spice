@@ -1,4 +1,4 @@
-Woomet zero procedure: DAC balance of core and test_pairs at one reading
+Woomet zero procedure: DAC balances of core and test_pairs at one supply and temperature
 .include "$ROOT/build/netlist/core.spice"
 .include "$ROOT/build/netlist/test_pairs.spice"
 
@@ -33,54 +33,24 @@ vdsnkb dsnkb 0 0
 vdsrc dsrc 0 0
 vdsrcb dsrcb 0 {vdd}
 
+* SWAP PHASE
+vswap swap 0 0
+
 xpairs vdd 0 sense ref xs xr test_zero test_gain test_pairs
-xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb core
+xcore vdd 0 ibias xs xr int vref vrst dsnk dsnkb dsrc dsrcb swap core
 
 * CONDITIONS FOR THE REPORT
 vx x_value 0 {x}
 vr0 r0_value 0 {r0}
 btemperature temperature_value 0 v=temper
 
-.control
-set num_threads=1
+* Each operating point starts from nothing, where the first Newton pass never converges, so gmin
+* stepping starts at once. Tried on one deck of readings: the same currents to 1e-9 in a quarter
+* less CPU time.
+.option noopiter
 
-op
-let supply_setting = v(vdd)
-set supply_level = $&supply_setting
-let sink_current = i(eint)
-let temperature = v(temperature_value)
-let supply = v(vdd)
-let sensor_x = v(x_value)
-let sensor_r0 = v(r0_value)
-let test_zero_level = v(test_zero)
-let test_gain_level = v(test_gain)
-print sink_current temperature supply sensor_x sensor_r0 test_zero_level test_gain_level
-
-* SENSOR AND REFERENCE AS SIMULATED
-* The resistor's own resistance parameter leaves out tc1, so each is its drop over its current.
-let sensor_resistance = (v(vdd) - v(sense)) / @rsensor[i]
-let reference_resistance = (v(vdd) - v(ref)) / @rreference[i]
-print sensor_resistance reference_resistance
-
-* MISMATCH DRAWS OF THIS DIE
-* Threshold shifts of the select switches and body resistance of units in each string. None
-* depends on supply or temperature, so every deck of one sample must print the same. They come from
-* test_pairs because the devices of the drawn core are renumbered in its extracted netlist.
-let draw_select_sense = @m.xpairs.xmsense.msky130_fd_pr__pfet_01v8_hvt[delvto]
-let draw_select_reference = @m.xpairs.xmref.msky130_fd_pr__pfet_01v8_hvt[delvto]
-let draw_zero_a = @r.xpairs.xrza1.rbody[resistance]
-let draw_zero_b = @r.xpairs.xrzb25.rbody[resistance]
-let draw_gain_sense = @r.xpairs.xrgs13.rbody[resistance]
-let draw_gain_reference = @r.xpairs.xrgr13.rbody[resistance]
-print draw_select_sense draw_select_reference draw_zero_a draw_zero_b draw_gain_sense draw_gain_reference
-
-* SOURCING
-alter vdsnk dc=0
-alter vdsnkb dc=$supply_level
-alter vdsrc dc=$supply_level
-alter vdsrcb dc=0
-op
-let source_current = i(eint)
-print source_current
-.endc
+* READINGS
+* benches/zero_procedure.py appends the .control section: for each reading it alters the sensor,
+* reference and TEST sources, then balances the DAC in both swap phases, first on this die and then,
+* after alterparam MC_MM_SWITCH=0 and reset, on the nominal one.
 .end

@@ -174,12 +174,73 @@ Channel on the extracted core
    by 1.6%, so it was left out. signoff/woomet.toml names the merged netlist as the core's
    extraction, and every bench there runs on it.
 
+Residue of the stored zero at the slow and fast processes
+   The four zero-residue rows met at tt, but at the other processes (30 samples, extracted core of
+   commit a78fe37, ``signoff sim`` of zero_procedure) they read -1.72, -2.11, -1.71 and 1.69 at
+   ss_1v60_0C and 1.85, 2.57, 2.81 and 2.83 at ff_2v00_85C. A linear split shows where each part
+   sits: the change of every reading for 1 mV on the threshold of each FET, times the kit's
+   mismatch sigma of that device, on the schematic with the mismatch off (scratch runs, not in the
+   repository). It reproduced the 30-sample sigmas within their scatter.
+
+   - At the tester's conditions the residue at x = 0 was 0.27 (ss) and 0.45 (ff) count sigma, where
+     tt gives 0.007. The zero pair is res_high_po, 325 +-45 ohm a square across the processes, and
+     the external sensor is not, so the zero is stored at a current 14% away from the sensor's.
+     The IB sinks carry a fixed current and 2.4 counts each of the stored zero, so their share
+     scales with 1/I. At ff the flip cascodes add as much, because the flip sat only 60 mV above
+     saturation there.
+   - The drift to 85 C was 0.47 to 0.54 count sigma at every process: the shunt and copy units
+     (0.19 each) and the flip pair (0.15 each), whose offsets in the stored zero shrink by 12 to 14%
+     as gm/I falls.
+   - At x = -5% the 1:8 Ir units add 0.25 to 0.33 count sigma of gain that no zero removes.
+
+   First attempt: each of the five 1:1 pairs (sensor and reference shunt with its copy, the flip,
+   the IB sinks and the Ir flip) swapped between two phases of every window, with the switches at
+   the cascode drains, so that the cascodes swapped too. On the schematic the split fell to 0.12 to
+   0.15 count sigma at x = 0 and 0.22 to 0.34 at x = -5% (ff). On the extraction each swap edge
+   put -170 and -265 fC into INT at ss_1v60_0C and +267 fC at ff_2v00_85C (``swap_charge``),
+   because the switched nodes (76 to 95 fF each) moved between XS, FD and INT. On 128-cycle
+   segments that moved the readings by up to 0.7 count: the channel procedure read 1.45 at ss
+   and 2.18 at ff (limit 2), and at ff one decision went wrong where the swap, then on the CLK
+   rise, kicked INT during the evaluation (``signoff sim`` of the channel bench, scratch).
+
+   Second attempt, kept: the switches sit under the cascodes, between each bottom device and the
+   cascode sources, where both sides of a switch are at one voltage; SWAP moves on the CLK fall,
+   half a period from the decisions; and RCP is 591 um (from 430), which puts the pfet drains
+   near VDD - 0.27 V and the flip 0.13 V above saturation at ff, so the unswapped flip cascodes
+   no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C, extracted). The
+   rows read -0.47, -1.07, 0.53 and 1.04 at tt, -0.70, -1.19, 0.51 and 0.97 at ss and -0.56,
+   1.10, 0.94 and 1.42 at ff (30 samples, extracted core, ``signoff sim`` before the CI run of
+   this design); the offset sigma fell from 0.34 to 0.09 to 0.11% of x.
+
+   Rejected: the four Ir copy devices (MIS1, MIR1, MIS2, MIR2) as two units in series by two in
+   parallel, for half their sigma. The split fell to 0.14 at x = -5% (ff), but the series units'
+   body effect put the Ir copies 2% low, 2.3 counts of gain at x = -5% (schematic, scratch).
+
+   What is left is mostly the nominal die, which no swap removes. At ff_2v00_85C its residue at
+   x = 0 rises by 0.14 to 0.19 count for each 0.2 V of supply and by 0.11 from 27 to 85 C
+   (schematic, nominal readings at split conditions, scratch). XS follows VDD while INT follows
+   VDD/2, so the copy and flip outputs see 0.1 V more or less than their inputs, and their
+   output resistance turns that into current.
+
+Flip probe of core_dc at the old length
+   The flip_ratio row reads two copies of the flip device held at the pair's own gate and drain
+   voltages. The copies kept L = 14 and one finger after the flip moved to L = 20 and eight
+   fingers, so the row judged another device. They now match the flip, and the row reads 0.0027,
+   0.0054 and 0.0009% at tt, ss and ff on the schematic of the swapped core.
+
 Sensor selection
 ----------------
 
 Select switch leakage
    A pfet_01v8 at minimum length leaks about 400 nA per 800 um switch at ff_2v00_85C, against a
    limit of 10 nA. The switches are pfet_01v8_hvt at L = 0.18 um (0.07 nA each).
+
+Deselected pair read as a run without excitation
+   The segment reader required every excitation current to be positive. With the zero pair
+   selected, the external sensor and reference carry only the leakage of their off switches, and
+   on the drawn core with swap switches the ss zero segment read -0.93 pA on each, so a good run
+   was rejected. A deselected pair must now carry under 10 nA either way (the select switches'
+   leakage limit), and a selected one more than zero; tests/test_density.py has both cases.
 
 Modulator
 ---------
@@ -316,6 +377,30 @@ CLK rise missed while VDD droops
    The edge finder compared each CLK sample with half of that sample's VDD. VDD droops by 0.5 mV on
    the CLK edge, so a sample just under the level and the next just over a lower one were missed,
    and a segment looked one cycle short. The finder now follows the sign of CLK - VDD/2.
+
+x = -5% short at tt
+   The CI of commit 5a75e37 read 0.68, 0.01 and 0.15 counts of 256 at x = -5%, 0 and +5% at
+   tt_1v80_27C, where the DC balance of the core with INT held at VREF (``int_balance``, run on
+   that core) gives 0.10, 0.00 and -0.08. Two effects of INT's swing make the difference, both
+   found with scratch runs on that core:
+
+   - A steered DAC half's output node (about 20 fF on ISNK and 17 fF on ISRC, cascode drains and
+     switches) takes its charge from INT while it follows INT, and VRST resets it when the half is
+     dumped. The NMOS sink switch lets ISNK follow only below about 0.85 V and the PMOS source
+     switch lets ISRC follow only above about 0.95 V, so the net charge depends on where INT
+     swings. At x = -5% INT swings from 0.57 to 1.04 V, below the zero pair's range, and after the
+     zero this charge adds 0.47 count. Replays of the core alone with the recorded INT and DAC
+     controls give no such charge with INT held at VREF, with one DAC state fixed, or with the sink
+     half made ideal.
+   - INT averages 95 mV below VREF at x = -5%, and the conductance at INT (5.6 nS then) adds 0.19.
+
+   The comparator's kickback (none) and the dumps at VRST (0.02 to 0.06 count) are not the cause.
+   At x = 0 the segment swings over the zero pair's range, so every term cancels against the
+   stored zero; at +5% INT also swings above VREF, and about 0.1 count of the estimate's window
+   ends remains. Both terms scale with the node capacitance over C_INT. The density budget carries
+   0.7 count at x = -5% for them. Dumping both halves onto a buffered copy of INT with switches that
+   conduct over INT's whole range would cancel the node charge down to the mismatch of the two
+   nodes. ``make int_balance`` prints the DC balance against INT's level for the present core.
 
 Window counter
 --------------

@@ -77,7 +77,7 @@ def density_plot(channel_folder, records_log, target):
 def loop_plot(folders, target):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     for corner in CORNERS:
-        path = os.path.join(folders, corner, "loop_s.txt")
+        path = os.path.join(folders, corner, "loop_s_phase0.txt")
         rows = []
         with open(path) as handle:
             for line in handle:

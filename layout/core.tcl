@@ -164,8 +164,8 @@ set mos_devices {
     MIR2   n20x4   NJ2   IBIAS  VSS
     MNPD   n20x4   VRST  IBIAS  VSS
     MNKV   n20x2   VMID  IBIAS  VSS
-    MCBS   n2x4    YS    VCN    NBS
-    MCBR   n2x4    YR    VCN    NBR
+    MCBS   n2x4    YS    VCN    UBS
+    MCBR   n2x4    YR    VCN    UBR
     MCND   n2x4    VCN   VCN    NCN
     MICS2  n2x4    ISNK  VCN    NI2
     MIRC2  n2x4    FI    VCN    NJ2
@@ -175,16 +175,30 @@ set mos_devices {
     MKR    n20x18  NKR   YR     VSS
     MIS1   n20x18  NI1   YR     VSS
     MIR1   n20x18  NJ1   YR     VSS
-    MC2S   n2x6    XS    VCN    N2S
-    MCKS   n2x6    INT   VCN    NKS
-    MC2R   n2x6    XR    VCN    N2R
-    MCKR   n2x6    FD    VCN    NKR
+    MC2S   n2x6    XS    VCN    U2S
+    MCKS   n2x6    INT   VCN    UKS
+    MC2R   n2x6    XR    VCN    U2R
+    MCKR   n2x6    FD    VCN    UKR
     MICS1  n2x6    ISNK  VCN    NI1
     MIRC1  n2x6    FI    VCN    NJ1
     MNRV   nl1x4   VGN   VGN    VMID
     MNFV   nl1x4   VDD   VGN    VRST
     MSN1   n015x1  INT   DSNK   ISNK
     MSN2   n015x1  VRST  DSNKB  ISNK
+    MSA0   n015x1  N2S   SWAPN  U2S
+    MSA1   n015x1  N2S   SWAPP  UKS
+    MSB0   n015x1  NKS   SWAPN  UKS
+    MSB1   n015x1  NKS   SWAPP  U2S
+    MRA0   n015x1  N2R   SWAPN  U2R
+    MRA1   n015x1  N2R   SWAPP  UKR
+    MRB0   n015x1  NKR   SWAPN  UKR
+    MRB1   n015x1  NKR   SWAPP  U2R
+    MBS0   n015x1  NBS   SWAPN  UBS
+    MBS1   n015x1  NBS   SWAPP  UBR
+    MBR0   n015x1  NBR   SWAPN  UBR
+    MBR1   n015x1  NBR   SWAPP  UBS
+    MDN1   n015x1  SWAPN SWAP   VSS
+    MDN2   n015x1  SWAPP SWAPN  VSS
     MF1    p20x15  PF1   FD     VDD
     MF2    p20x15  PF2   FD     VDD
     MI1    p20x15  PI1   FI     VDD
@@ -192,13 +206,23 @@ set mos_devices {
     MPB    p8x2    VBP   VBP    VDD
     MPCN   p8x2    VCN   VBP    VDD
     MPRV   p8x2    VGN   VBP    VDD
-    MFC1   p2x4    FD    VCP    PF1
-    MFC2   p2x4    INT   VCP    PF2
-    MIC1   p2x4    FI    VCP    PI1
-    MIC2   p2x4    ISRC  VCP    PI2
+    MFC1   p2x4    FD    VCP    UF1
+    MFC2   p2x4    INT   VCP    UF2
+    MIC1   p2x4    FI    VCP    SI1
+    MIC2   p2x4    ISRC  VCP    SI2
     MCPD   p2x4    VCP   VCP    NCP
     MSP1   p015x2  INT   DSRCB  ISRC
     MSP2   p015x2  VRST  DSRC   ISRC
+    MFA0   p015x2  UF1   SWAPP  PF1
+    MFA1   p015x2  UF2   SWAPN  PF1
+    MFB0   p015x2  UF2   SWAPP  PF2
+    MFB1   p015x2  UF1   SWAPN  PF2
+    MIA1   p015x2  SI1   SWAPP  PI1
+    MIA2   p015x2  SI2   SWAPN  PI1
+    MIB2   p015x2  SI2   SWAPP  PI2
+    MIB1   p015x2  SI1   SWAPN  PI2
+    MDP1   p015x2  SWAPN SWAP   VDD
+    MDP2   p015x2  SWAPP SWAPN  VDD
 }
 foreach {name unit drain gate source} $mos_devices {
     set ::device($name) [list $unit $drain $gate $source]
@@ -215,7 +239,7 @@ set res_chains {
     RM1b  r47  20  RM1MID VMID
     RREP  r49  8   XREP   VDD
     RCN   r53  8   VSS    NCN
-    RCP   r53  8   NCP    VDD
+    RCP   r53  11  NCP    VDD
 }
 foreach {name unit segments first last} $res_chains {
     set ::chain($name) [list $unit $segments $first $last]
@@ -226,10 +250,14 @@ set ::wide {XS 2.0 XR 2.0 VDD 0.8 VSS 0.8}
 set ::trunk_width {XS 3.0 XR 3.0 VDD 2.0 VSS 2.0}
 set ports {VDD VSS IBIAS XS XR INT VREF VRST}
 
-# Steering controls leave their rows to the right and rise to their own pins, away from
-# every bias and signal wire, because each of their edges kicks charge into what they pass.
+# Steering and swap controls leave their rows to the right and rise on risers of their own,
+# away from every bias and signal wire, because each of their edges kicks charge into what
+# they pass. The outputs of the swap driver leave its channel the same way.
 set ::steering {DSNK DSNKB DSRC DSRCB}
-set ::steering_exits {}
+set ::swap {SWAP SWAPN SWAPP}
+set ::controls [concat $::steering $::swap]
+set control_ports {DSNK DSNKB DSRC DSRCB SWAP}
+set ::control_exits {}
 
 proc track_width {net} {
     if {[dict exists $::wide $net]} {return [dict get $::wide $net]}
@@ -330,8 +358,17 @@ proc draw_row {x0 y0 groups rail} {
                             [expr {$right + $mx2}] [expr {$oy + $my1 + 0.3}]
                     }
                 }
-                foreach {net ox} [list $first [lindex $heads 0] $last [lindex $heads end]] {
-                    drop_to_track $net [expr {$ox + $mx1}] [expr {$ox + $mx2}] [expr {$oy + $my1}]
+                set head [lindex $heads 0]
+                drop_to_track $first [expr {$head + $mx1}] [expr {$head + $mx2}] [expr {$oy + $my1}]
+                set head [lindex $heads end]
+                if {$count % 2 == 0} {
+                    drop_to_track $last [expr {$head + $mx1}] [expr {$head + $mx2}] [expr {$oy + $my1}]
+                } else {
+                    # An odd chain ends at the top, so its stripe comes down beside the last body.
+                    rect metal1 [expr {$head + $tx1}] [expr {$oy + $ty2 - 0.3}] \
+                        [expr {$head + $tx2 + 0.475}] [expr {$oy + $ty2}]
+                    drop_to_track $last [expr {$head + $tx2 + 0.175}] [expr {$head + $tx2 + 0.475}] \
+                        [expr {$oy + $ty2 - 0.2}]
                 }
                 set x [expr {$x + $pitch * $count + 1.0}]
             }
@@ -375,6 +412,11 @@ proc draw_row {x0 y0 groups rail} {
         set width [track_width $net]
         set ty $track($net)
         if {$net eq "SHIELD"} {set net $rail}
+        if {$net in $::controls} {
+            rect metal2 [expr {$lo - 0.2}] [expr {$ty - $width / 2}] $x [expr {$ty + $width / 2}]
+            lappend ::control_exits [list $net $x $ty]
+            continue
+        }
         request $net $ty [expr {$lo - 0.2}] [expr {$hi + 0.2}] $width
     }
 
@@ -386,7 +428,11 @@ proc draw_row {x0 y0 groups rail} {
     }
     set y [expr {$pad_top + 0.6}]
     set exit_x [expr {$x0 - 1.0}]
+    set previous ""
     foreach net $gates {
+        # one spare pitch between steering and swap strips, whose exits run side by side
+        if {$previous in $::steering && $net in $::swap} {set y [expr {$y + 0.7}]}
+        set previous $net
         set strip($net) $y
         set far($net) $exit_x
         set near($net) 1e9
@@ -402,11 +448,11 @@ proc draw_row {x0 y0 groups rail} {
     }
     foreach net $gates {
         set sy $strip($net)
-        if {$net in $::steering} {
-            # steering strips run right, to the risers
+        if {$net in $::controls} {
+            # control strips run right, to the risers
             rect metal1 [expr {$near($net) - 0.2}] [expr {$sy - 0.15}] [expr {$x + 0.2}] [expr {$sy + 0.15}]
             via1 $x $sy
-            lappend ::steering_exits [list $net $x $sy]
+            lappend ::control_exits [list $net $x $sy]
             continue
         }
         rect metal1 [expr {$exit_x - 0.2}] [expr {$sy - 0.15}] [expr {$far($net) + 0.2}] [expr {$sy + 0.15}]
@@ -487,8 +533,11 @@ proc draw_block {y0 rows type} {
 # PLACEMENT
 # Patterns are common-centroid: the units of every matched set share the centroid of their
 # array, and single units of a matched pair sit mirrored about it or at its middle. Rows end
-# in dummies. The steering switches end their rows, so that their strips pass no other gate
-# strip.
+# in dummies. The steering and swap switches end their rows, so that their strips pass no
+# gate strip but those of other controls, and the swap driver comes last. Each swap switch
+# sits in the row of the cascode whose source it switches, which keeps the switched nets short.
+# The two swap switches that play one part for the two sides of a pair sit mirrored about the
+# middle of their group.
 proc repeat {count list} {
     set out {}
     for {set i 0} {$i < $count} {incr i} {lappend out {*}$list}
@@ -501,6 +550,8 @@ set cascodes_6 [concat [repeat 4 {MC2S MCKS MC2R MCKR}] {MIRC1} [repeat 4 {MCKR 
 set cascodes_4 [concat [repeat 4 {MCBS MCBR}] {MCND MIRC2} [repeat 4 {MCBR MCBS}]]
 set followers [concat [repeat 4 {M1S M1R}] {MR} [repeat 4 {M1R M1S}]]
 set flip_cascodes [concat [repeat 6 {MFC1 MFC2}] {MIC1 MCPD MIC1 MIC1} [repeat 6 {MFC2 MFC1}]]
+set swap_cascodes {MBS0 MBS1 MRA0 MRA1 MSA0 MSA1 MSB1 MSB0 MRB1 MRB0 MBR1 MBR0}
+set swap_flip {MIA1 MIA2 MFA0 MFA1 MFB1 MFB0 MFB0 MFB1 MFA1 MFA0 MIB2 MIB1}
 set dividers [list \
     {r47 {RV1a RV2 RV1b}} \
     {r47 {RM1a RM2 RM1b}} \
@@ -521,7 +572,8 @@ set blocks [list \
         {{n20x18 {D MKR M2R MKS M2S D M2S MKS M2R MKR D}}}] \
     n [list \
         [list [list n2x6 [concat D $cascodes_6 D]] [list n2x4 [concat D $cascodes_4 D]] \
-            {n2x6 {D MICS1}} {n2x4 {MICS2}} {n015x1 {D MSN1 MSN2 D}}] \
+            {n2x6 {D MICS1}} {n2x4 {MICS2}} {n015x1 {D MSN1 MSN2 D}} \
+            [list n015x1 [concat D $swap_cascodes D]] {n015x1 {D MDN1 MDN2 D}}] \
         [list {nl1x4 {D MNFV MNFV MNFV MNFV MNFV MNFV MNRV MNFV MNFV MNFV MNFV MNFV MNFV D}} \
             {n20x2 {D MNKV D}}]] \
     p [list \
@@ -529,7 +581,8 @@ set blocks [list \
         {{p20x15 {D MF2 MF1 MF1 MF2 MF2 MF1 MF1 MF2 D}}} \
         [list [list p4x27 [concat D $followers D]] {p20x15 {D MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 D}}] \
         [list {p8x2 {D MPB MPCN MPRV MPCN MPB D}} [list p2x4 [concat D $flip_cascodes D]] \
-            {p2x4 {MIC2 MIC2 MIC2}} {p015x2 {D MSP1 MSP2 D}}]]]
+            {p2x4 {MIC2 MIC2 MIC2}} {p015x2 {D MSP1 MSP2 D}} [list p015x2 [concat D $swap_flip D]] \
+            {p015x2 {D MDP1 MDP2 D}}]]]
 
 set y 0.0
 set ::block_edges {}
@@ -538,11 +591,12 @@ foreach {type rows} $blocks {
 }
 set top [expr {$y + 2.0}]
 
-# STEERING ROUTES
-# One metal3 riser a control, right of every block it passes. The sink controls start in a
-# lower block, so their risers sit outermost and no exit crosses a riser of another pair.
+# CONTROL ROUTES
+# One metal3 riser a control, right of every block it passes. The swap risers sit innermost
+# and 2 um from the steering ones. The sink controls start in a lower block, so their risers
+# sit outermost and no steering exit crosses a riser of the other pair.
 set lowest 1e9
-foreach exit $::steering_exits {
+foreach exit $::control_exits {
     set lowest [expr {min($lowest, [lindex $exit 2])}]
 }
 set riser_x 0.0
@@ -551,16 +605,32 @@ foreach edge $::block_edges {
     if {$block_top > $lowest} {set riser_x [expr {max($riser_x, $right)}]}
 }
 set riser_x [expr {$riser_x + 2.0}]
+foreach net {SWAPN SWAPP SWAP} {
+    set riser($net) $riser_x
+    set riser_x [expr {$riser_x + 0.9}]
+}
+set riser_x [expr {$riser_x + 1.5}]
 foreach net {DSRCB DSRC DSNK DSNKB} {
     set riser($net) $riser_x
     set riser_x [expr {$riser_x + 0.9}]
 }
-foreach exit $::steering_exits {
+set heights {}
+foreach exit $::control_exits {
     lassign $exit net ex ey
     set rx $riser($net)
     rect metal2 [expr {$ex - 0.13}] [expr {$ey - 0.2}] [expr {$rx + 0.2}] [expr {$ey + 0.2}]
     via2 [expr {$rx - 0.15}] [expr {$ey - 0.15}] [expr {$rx + 0.15}] [expr {$ey + 0.15}]
-    rect metal3 [expr {$rx - 0.2}] [expr {$ey - 0.2}] [expr {$rx + 0.2}] $top
+    dict lappend heights $net $ey
+}
+dict for {net list} $heights {
+    set lo [tcl::mathfunc::min {*}$list]
+    set hi [tcl::mathfunc::max {*}$list]
+    set rx $riser($net)
+    if {$net ni $control_ports} {
+        rect metal3 [expr {$rx - 0.2}] [expr {$lo - 0.2}] [expr {$rx + 0.2}] [expr {$hi + 0.2}]
+        continue
+    }
+    rect metal3 [expr {$rx - 0.2}] [expr {$lo - 0.2}] [expr {$rx + 0.2}] $top
     box values [grid [expr {$rx - 0.2}]]um [grid [expr {$top - 1.0}]]um \
         [grid [expr {$rx + 0.2}]]um [grid $top]um
     label $net FreeSans 0.4um 0 0 0 c metal3

@@ -125,9 +125,10 @@ module woomet_model #(
     end
 
     // WINDOW COUNTER
+    // SWAP is left open because the model's mirror pairs are matched.
     window_counter #(.WINDOW(WINDOW)) counter (
         .clk(clk), .rst(rst), .bitstream(bitstream), .test_zero(test_zero), .test_gain(test_gain),
-        .code(code), .valid(valid)
+        .code(code), .valid(valid), .swap()
     );
 
 endmodule

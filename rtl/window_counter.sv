@@ -10,10 +10,15 @@ module window_counter #(
     input  logic               test_zero,
     input  logic               test_gain,
     output logic signed [14:0] code,
-    output logic               valid
+    output logic               valid,
+    output logic               swap
 );
 
     localparam int INDEX_WIDTH = (WINDOW > 1) ? $clog2(WINDOW) : 1;
+
+    // The two swap phases must tile every window.
+    if (WINDOW < 2 || WINDOW % 2 != 0)
+        $error("window_counter: WINDOW must be even and at least 2");
 
     logic [1:0] test_meta;
     logic [1:0] test_sync;
@@ -25,6 +30,8 @@ module window_counter #(
     logic signed [14:0]     total;
     logic                   withhold;  // window restarted by a TEST change
     logic                   window_end;
+    logic                   half_end;
+    logic                   phase;     // swap phase, at CLK rises
 
     // TEST SYNCHRONISER
     // The chain has no reset, so it keeps tracking the pins while RST is high
@@ -66,6 +73,29 @@ module window_counter #(
             count <= total;
             valid <= 1'b0;
         end
+    end
+
+    // SWAP PHASE
+    // The phase rises at the CLK rise that takes sample WINDOW/2 - 1 and falls at the rise that
+    // takes the window's last sample or restarts the window, so every window holds WINDOW/2 CLK
+    // periods of each phase. SWAP follows it at the next CLK fall: each swap puts some charge into
+    // INT, and half a period away from the rise it settles before the comparator decides.
+    assign half_end = (index == INDEX_WIDTH'(WINDOW / 2 - 1));
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)
+            phase <= 1'b0;
+        else if (test_change || window_end)
+            phase <= 1'b0;
+        else if (half_end)
+            phase <= 1'b1;
+    end
+
+    always_ff @(negedge clk or posedge rst) begin
+        if (rst)
+            swap <= 1'b0;
+        else
+            swap <= phase;
     end
 
 endmodule

@@ -7,7 +7,7 @@
 
 * SENSOR SELECTION AND INPUT CORE
 xpairs VDD VSS SENSE REF XS XR TEST_ZERO TEST_GAIN test_pairs
-xcore VDD VSS IBIAS XS XR INT VREF VRST DSNK DSNKB DSRC DSRCB core
+xcore VDD VSS IBIAS XS XR INT VREF VRST DSNK DSNKB DSRC DSRCB SWAP core
 
 * MODULATOR
 xintegrator VDD VSS INT VRST RST integrator
@@ -17,7 +17,7 @@ xclock VDD VSS CLK PHI1 PHI1B PHI2 PHI2B clock_gen
 * WINDOW COUNTER
 xcounter VDD VSS CLK RST BIT TEST_ZERO TEST_GAIN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 CODE12 CODE13 CODE14 VALID
-+ window_counter_ana
++ SWAP window_counter_ana
 
 * WIRE LOADS
 * Estimated from the floorplan, one capacitor a net between blocks, so that a block's own
@@ -37,5 +37,6 @@ cwire_phi2 PHI2 VSS 20f
 cwire_phi2b PHI2B VSS 20f
 cwire_clk CLK VSS 30f
 cwire_rst RST VSS 40f
+cwire_swap SWAP VSS 40f
 cwire_bit BIT VSS 15f
 .ends woomet_channel

@@ -483,3 +483,25 @@ def test_clean_run_against_another_request_is_rejected(changes, message):
 def test_disturbed_run_asked_clean_is_rejected():
     with pytest.raises(density.RunError, match="clean run has 70.2 mV"):
         judged(case("segment_disturbed.log"), request("segment_disturbed", ripple=0))
+
+
+# ZERO PAIR SELECTED
+# The zero segment of a channel run at ss_1v60_0C (1.8 V, 27 C, 128 cycles, extracted core), whose
+# deselected sensor and reference carried -0.93 pA each.
+def test_deselected_pair_may_leak_either_way():
+    conditions, _ = judged(case("segment_zero_deselected.log"), request("segment_zero_deselected"))
+    assert conditions["sensor_current"] < 0 and conditions["reference_current"] < 0
+
+
+def test_deselected_pair_that_conducts_is_rejected():
+    lines = edited("segment_zero_deselected", "condition sensor_current: -9.28492E-07",
+                   "condition sensor_current: 0.5")
+    with pytest.raises(density.RunError, match="deselected the excitation currents are 0.5"):
+        judged(lines, request("segment_zero_deselected"))
+
+
+def test_selected_pair_without_current_is_rejected():
+    # segment_good.log, whose external pair is selected, with its sensor current line set to -1 nA
+    lines = edited("segment_good", "condition sensor_current: 9.67086", "condition sensor_current: -0.001")
+    with pytest.raises(density.RunError, match="excitation currents are -0.001"):
+        judged(lines, request())

@@ -26,7 +26,9 @@ def densities(zero=0.0, pair=0.0, **residues):
 
 
 def log_lines(**changes):
-    values = {"sink_current": -1.15e-6, "source_current": 1.35e-6, "temperature": 85.0, "supply": 2.0,
+    values = {"sink_current": -1.15e-6, "source_current": 1.35e-6, "sink_current_second": -1.16e-6,
+              "source_current_second": 1.34e-6, "nominal_sink_current": -1.155e-6,
+              "nominal_source_current": 1.345e-6, "temperature": 85.0, "supply": 2.0,
               "sensor_x": -0.05, "sensor_r0": 20e3, "test_zero_level": 0.0, "test_gain_level": 0.0,
               "sensor_resistance": 20653.0, "reference_resistance": 21740.0, "draw_flip": 2.0e-4}
     values.update(changes)
@@ -186,12 +188,48 @@ def test_deck_takes_the_core_drawn_or_as_leaves(tmp_path, monkeypatch):
                 bench.deck_text("header.spice", str(netlist), bench.HOT, {})
 
 
+# SWAP PHASES AND THE NOMINAL DIE
+def test_swap_balances_and_split():
+    values = bench.read_log(log_lines())
+    first, second = bench.swap_balances(values)
+    assert first == pytest.approx(bench.balance(-1.15e-6, 1.35e-6), rel=1e-12)
+    assert second == pytest.approx(bench.balance(-1.16e-6, 1.34e-6), rel=1e-12)
+
+    values, sensors = densities(zero=2.0, cold_zero=-0.5, hot_minus=1.0, test_minus=0.25)
+    nominal, _ = densities(zero=1.0, cold_zero=0.125)
+    phases = {"test_zero": (values["test_zero"] + 3 / 256, values["test_zero"] - 3 / 256)}
+    figures = dict(bench.split_figures(values, nominal, sensors, phases))
+    assert figures["nominal_cold_zero"] == pytest.approx(0.125, abs=1e-9)
+    assert figures["nominal_hot_zero"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["drift_cold_zero"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["drift_hot_minus"] == pytest.approx(0.75, abs=1e-9)
+    assert figures["swap_offset"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_missing_nominal_current_fails():
+    with pytest.raises(bench.BenchError, match="nominal_source_current"):
+        bench.read_log(log_lines(nominal_source_current=None))
+
+
+def test_control_covers_both_phases_and_the_nominal_die():
+    text = bench.control_text(bench.HOT, [("hot_zero", {"x": 0.0}), ("hot_minus", {"x": -0.05})])
+    lines = text.splitlines()
+    assert lines.count("alterparam MC_MM_SWITCH=0") == 1 and lines.count("reset") == 1
+    reset = lines.index("reset")
+    assert lines.index('echo "reading hot_minus"') < reset < lines.index('echo "nominal hot_zero"')
+    assert "alter rsensor = 19000.0" in lines[:reset] and "alter rsensor = 19000.0" in lines[reset:]
+    assert lines.count("alter vswap dc=2.0") == 2 and lines.count("op") == 12
+
+
 # RECORDED READINGS
-# Logs of the hot_minus reading (2.0 V, 85 C, x = -0.05) and the straight reading (1.8 V, 27 C,
-# TEST_ZERO asserted) of one mismatch sample at tt, and of the same decks run again with one fault.
+# Logs of the hot readings (2.0 V, 85 C, x = 0 and -0.05) and the tester's readings (1.8 V, 27 C)
+# of one mismatch sample at tt, on the schematic core, and of the same decks run again with one
+# fault.
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 HOT_MINUS = {"x": -0.05}
 STRAIGHT = {"test_zero": 1, "test_gain": 0}
+HOT_NAMES = ["hot_zero", "hot_minus"]
+TESTER_NAMES = ["straight", "crossed", "test_zero", "test_minus", "test_light"]
 
 
 def case(name):
@@ -199,12 +237,34 @@ def case(name):
         return handle.read().splitlines()
 
 
+def section(name, reading):
+    names = TESTER_NAMES if reading in TESTER_NAMES else HOT_NAMES
+    return bench.split_log(case(name), names)[reading]
+
+
 def test_recorded_readings_pass():
-    values = bench.read_log(case("zero_good"))
+    values = bench.read_log(section("zero_good", "hot_minus"))
     bench.check_conditions(values, bench.HOT, HOT_MINUS)
     assert values["sensor_resistance"] == pytest.approx(20653.0)
-    assert bench.balance(values["sink_current"], values["source_current"]) * 256 == pytest.approx(-108.9615, abs=1e-4)
-    bench.check_conditions(bench.read_log(case("zero_straight")), bench.TESTER, STRAIGHT)
+    density = 0.5 * sum(bench.swap_balances(values))
+    assert density * 256 == pytest.approx(-106.6524, abs=1e-4)
+    bench.check_conditions(bench.read_log(section("zero_straight", "straight")), bench.TESTER, STRAIGHT)
+
+
+@pytest.mark.parametrize("names, message", [
+    (["hot_zero"], "readings that were not asked for: hot_minus"),
+    (["hot_zero", "hot_minus", "cold_zero"], "no reading section of cold_zero"),
+])
+def test_recorded_log_against_other_readings_fails(names, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.split_log(case("zero_good"), names)
+
+
+def test_log_without_nominal_section_fails():
+    lines = case("zero_good")
+    start = lines.index("nominal hot_minus")
+    with pytest.raises(bench.BenchError, match="no nominal section of hot_minus"):
+        bench.split_log(lines[:start], HOT_NAMES)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -217,7 +277,7 @@ def test_recorded_readings_pass():
 ])
 def test_recorded_failures_are_rejected(name, message):
     with pytest.raises(bench.BenchError, match=message):
-        bench.read_log(case(name))
+        bench.split_log(case(name), HOT_NAMES)
 
 
 @pytest.mark.parametrize("name, conditions, parameters, message", [
@@ -234,14 +294,15 @@ def test_recorded_failures_are_rejected(name, message):
     ("zero_straight", bench.TESTER, {"test_zero": 1, "test_gain": 1}, "TEST_GAIN sits at 0.0 V"),
 ])
 def test_recorded_wrong_inputs_are_rejected(name, conditions, parameters, message):
-    values = bench.read_log(case(name))
+    reading = "straight" if parameters.get("test_zero") else "hot_minus"
+    values = bench.read_log(section(name, reading))
     with pytest.raises(bench.BenchError, match=message):
         bench.check_conditions(values, conditions, parameters)
 
 
 def test_edited_resistance_is_rejected():
     # zero_good.log with its sensor_resistance line moved by 0.05%
-    lines = case("zero_good")
+    lines = section("zero_good", "hot_minus")
     index = lines.index("sensor_resistance = 2.0653000000e+04")
     lines[index] = "sensor_resistance = 2.0663000000e+04"
     with pytest.raises(bench.BenchError, match="sensor resistor"):

@@ -17,6 +17,7 @@ C {ipin.sym} 100 200 0 1 {name=p9 lab=DSNK}
 C {ipin.sym} 100 220 0 1 {name=p10 lab=DSNKB}
 C {ipin.sym} 100 240 0 1 {name=p11 lab=DSRC}
 C {ipin.sym} 100 260 0 1 {name=p12 lab=DSRCB}
+C {ipin.sym} 100 280 0 1 {name=p22 lab=SWAP}
 
 C {input_buffer.sym} 600 -40 0 0 {name=xbuffer}
 C {lab_pin.sym} 540 -40 0 0 {name=p13 lab=VDD}
@@ -60,3 +61,13 @@ N 200 110 400 110 {lab=INT}
 N 400 110 400 120 {lab=INT}
 N 400 120 540 120 {lab=INT}
 C {lab_wire.sym} 480 120 0 0 {name=p21 lab=INT}
+
+N 60 280 100 280 {lab=SWAP}
+N 60 300 500 300 {lab=SWAPP}
+N 500 300 500 160 {lab=SWAPP}
+N 500 160 540 160 {lab=SWAPP}
+C {lab_wire.sym} 300 300 0 0 {name=p23 lab=SWAPP}
+N 60 320 520 320 {lab=SWAPN}
+N 520 320 520 180 {lab=SWAPN}
+N 520 180 540 180 {lab=SWAPN}
+C {lab_wire.sym} 300 320 0 0 {name=p24 lab=SWAPN}

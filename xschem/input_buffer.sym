@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 200 40 200 {}
-L 4 -40 -20 -40 200 {}
-L 4 40 -20 40 200 {}
+L 4 -40 240 40 240 {}
+L 4 -40 -20 -40 240 {}
+L 4 40 -20 40 240 {}
 L 7 -60 0 -40 0 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
 T {VDD} -35 -6 0 0 0.15 0.15 {}
@@ -42,5 +42,11 @@ T {IOUT} -35 154 0 0 0.15 0.15 {}
 L 7 -60 180 -40 180 {}
 B 5 -62.5 177.5 -57.5 182.5 {name=YR dir=out}
 T {YR} -35 174 0 0 0.15 0.15 {}
-T {@symname} -40 205 0 0 0.25 0.25 {}
+L 7 -60 200 -40 200 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=SWAPP dir=in}
+T {SWAPP} -35 194 0 0 0.15 0.15 {}
+L 7 -60 220 -40 220 {}
+B 5 -62.5 217.5 -57.5 222.5 {name=SWAPN dir=in}
+T {SWAPN} -35 214 0 0 0.15 0.15 {}
+T {@symname} -40 245 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -61,10 +61,10 @@ C {lab_pin.sym} 680 -600 0 0 {name=p17 lab=VSS}
 T {sets every nfet drain
 near 0.2 V} 800 -610 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1000 -900 0 0 {name=RCP W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -900 0 0 {name=RCP W=0.35 L=591.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 -900 0 0 {name=p18 lab=VSS}
-T {sets every pfet drain
-near VDD - 0.2 V} 1100 -910 0 0 0.2 0.2 {}
+T {sets every pfet drain near VDD - 0.27 V:
+the flip keeps 0.1 V over saturation at ff} 1100 -910 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet3_01v8.sym} 980 -780 0 0 {name=MCPD L=2 W=4 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {pfet cascode density, L = 2
@@ -216,10 +216,14 @@ N 1300 -680 1380 -680 {lab=VG}
 N 1300 -90 1300 0 {lab=VSS}
 N 1950 -1000 1950 -930 {lab=VDD}
 N 2290 -1000 2290 -930 {lab=VDD}
-N 1950 -870 1950 -810 {lab=PI1}
-C {lab_pin.sym} 1950 -840 0 1 {name=p37 lab=PI1}
-N 2290 -870 2290 -810 {lab=PI2}
-C {lab_pin.sym} 2290 -840 0 0 {name=p38 lab=PI2}
+N 1950 -870 1950 -850 {lab=PI1}
+C {lab_pin.sym} 1950 -850 0 1 {name=p37 lab=PI1}
+N 1950 -830 1950 -810 {lab=SI1}
+C {lab_pin.sym} 1950 -830 0 1 {name=p60 lab=SI1}
+N 2290 -870 2290 -850 {lab=PI2}
+C {lab_pin.sym} 2290 -850 0 0 {name=p38 lab=PI2}
+N 2290 -830 2290 -810 {lab=SI2}
+C {lab_pin.sym} 2290 -830 0 0 {name=p61 lab=SI2}
 N 1990 -900 2250 -900 {lab=FI}
 N 2120 -900 2120 -700 {lab=FI}
 N 1950 -700 2120 -700 {lab=FI}
@@ -281,3 +285,49 @@ N 3820 -1000 3820 -590 {lab=VDD}
 N 3820 -530 3820 -470 {lab=VREF}
 N 3820 -500 3920 -500 {lab=VREF}
 N 3820 -410 3820 0 {lab=VSS}
+
+T {SWAP OF THE Ir FLIP} 1860 -1360 0 0 0.3 0.3 {}
+T {MI1 and MI2 trade places at mid-window. The switches sit
+under the cascodes, so that FI and ISRC carry no more capacitance.} 1860 -1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 -1220 0 0 {name=MIA1 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -1220 0 0 {name=p62 lab=SWAPP}
+C {lab_pin.sym} 1920 -1250 0 1 {name=p63 lab=PI1}
+C {lab_pin.sym} 1920 -1190 0 1 {name=p64 lab=SI1}
+C {sky130_fd_pr/pfet3_01v8.sym} 2040 -1220 0 0 {name=MIA2 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -1220 0 0 {name=p65 lab=SWAPN}
+C {lab_pin.sym} 2060 -1250 0 1 {name=p66 lab=PI1}
+C {lab_pin.sym} 2060 -1190 0 1 {name=p67 lab=SI2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 -1220 0 0 {name=MIB2 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 -1220 0 0 {name=p68 lab=SWAPP}
+C {lab_pin.sym} 2200 -1250 0 1 {name=p69 lab=PI2}
+C {lab_pin.sym} 2200 -1190 0 1 {name=p70 lab=SI2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2320 -1220 0 0 {name=MIB1 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 -1220 0 0 {name=p71 lab=SWAPN}
+C {lab_pin.sym} 2340 -1250 0 1 {name=p72 lab=PI2}
+C {lab_pin.sym} 2340 -1190 0 1 {name=p73 lab=SI1}
+
+T {SWAP DRIVER} 2440 -1360 0 0 0.3 0.3 {}
+C {ipin.sym} 2460 -1210 0 0 {name=p74 lab=SWAP}
+N 2460 -1210 2500 -1210 {lab=SWAP}
+C {sky130_fd_pr/pfet3_01v8.sym} 2520 -1260 0 0 {name=MDP1 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2520 -1160 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2500 -1260 2500 -1210 {lab=SWAP}
+N 2500 -1210 2500 -1160 {lab=SWAP}
+C {lab_pin.sym} 2540 -1290 0 1 {name=p75 lab=VDD}
+C {lab_pin.sym} 2540 -1130 0 1 {name=p76 lab=VSS}
+N 2540 -1230 2540 -1210 {lab=SWAPN}
+N 2540 -1210 2540 -1190 {lab=SWAPN}
+N 2540 -1210 2620 -1210 {lab=SWAPN}
+N 2620 -1210 2700 -1210 {lab=SWAPN}
+N 2620 -1210 2620 -1300 {lab=SWAPN}
+C {opin.sym} 2620 -1300 0 0 {name=p77 lab=SWAPN}
+C {sky130_fd_pr/pfet3_01v8.sym} 2720 -1260 0 0 {name=MDP2 L=0.15 W=2 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2720 -1160 0 0 {name=MDN2 L=0.15 W=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2700 -1260 2700 -1210 {lab=SWAPN}
+N 2700 -1210 2700 -1160 {lab=SWAPN}
+C {lab_pin.sym} 2740 -1290 0 1 {name=p78 lab=VDD}
+C {lab_pin.sym} 2740 -1130 0 1 {name=p79 lab=VSS}
+N 2740 -1230 2740 -1210 {lab=SWAPP}
+N 2740 -1210 2740 -1190 {lab=SWAPP}
+N 2740 -1210 2820 -1210 {lab=SWAPP}
+C {opin.sym} 2820 -1210 0 0 {name=p80 lab=SWAPP}

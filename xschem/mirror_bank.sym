@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 280 40 280 {}
-L 4 -40 -20 -40 280 {}
-L 4 40 -20 40 280 {}
+L 4 -40 340 40 340 {}
+L 4 -40 -20 -40 340 {}
+L 4 40 -20 40 340 {}
 L 7 -60 0 -40 0 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
 T {VDD} -35 -6 0 0 0.15 0.15 {}
@@ -54,5 +54,14 @@ T {DSRC} -35 234 0 0 0.15 0.15 {}
 L 7 -60 260 -40 260 {}
 B 5 -62.5 257.5 -57.5 262.5 {name=DSRCB dir=in}
 T {DSRCB} -35 254 0 0 0.15 0.15 {}
-T {@symname} -40 285 0 0 0.25 0.25 {}
+L 7 -60 280 -40 280 {}
+B 5 -62.5 277.5 -57.5 282.5 {name=SWAP dir=in}
+T {SWAP} -35 274 0 0 0.15 0.15 {}
+L 7 -60 300 -40 300 {}
+B 5 -62.5 297.5 -57.5 302.5 {name=SWAPP dir=out}
+T {SWAPP} -35 294 0 0 0.15 0.15 {}
+L 7 -60 320 -40 320 {}
+B 5 -62.5 317.5 -57.5 322.5 {name=SWAPN dir=out}
+T {SWAPN} -35 314 0 0 0.15 0.15 {}
+T {@symname} -40 345 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

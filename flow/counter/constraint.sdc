@@ -30,6 +30,12 @@ set_false_path -from [get_ports {test_zero test_gain}]
 set_output_delay -clock clk -max 500 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
+# SWAP
+# SWAP leaves a flip-flop on the CLK fall and moves the core's mirror switches, which must settle
+# before the next rise. Against that rise, 400 ns leaves it 100 ns after the fall.
+set_output_delay -clock clk -max 400 [get_ports swap]
+set_output_delay -clock clk -min 0 [get_ports swap]
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
