@@ -35,9 +35,9 @@ build/netlist/core.spice: xschem/input_buffer.sch xschem/mirror_bank.sch
 
 # LOGIC
 # The benches count shorter windows than the product's 8192 cycles: 128 for the channel and model
-# segments, 130 (13 ripple periods) for the ripple segments, 64 for the supply current, 256 for
+# segments, 70 (7 ripple periods) for the ripple segments, 64 for the supply current, 256 for
 # make typ and 1024 for the tester.
-BENCH_WINDOWS := 64 128 130 256 1024
+BENCH_WINDOWS := 64 70 128 256 1024
 rtl: build/rtl/window_counter.vvp $(foreach window,$(BENCH_WINDOWS),build/rtl/window_counter_w$(window).vvp)
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv
