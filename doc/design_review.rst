@@ -253,8 +253,8 @@ Review of the finished specification
 
 The landed channel was read as netlists, layout and benches, rerun in a clean clone, and run at x
 values and process corners that no bench used. D13 to D16 came from a read of the changed plan.
-"Next stage" names the work that follows: the stored zero on every die at every process corner
-(D1, D9, D16), and every block drawn (D14, D15). Those items are listed in signoff/pending.
+"Next stage" names the work that follows, every block drawn (D14, D15); those items are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -269,9 +269,13 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - The zero-procedure rows ran at the tt process only. At ss and ff the 3-sigma residue of 30
        samples reached -2.11 and 2.83 counts of 256 against +-2.
      - serious
-     - Next stage: the four zero-residue rows at all three processes, and the core changed so that
-       the drift of its offsets falls.
-     - not yet built; listed as ``review_D1``.
+     - The four zero-residue rows and a second offset row at all three processes. Every matched
+       1:1 pair of the core (shunts and copies, the flip, the IB sinks, the Ir flip) trades
+       places at mid-window through switches under its cascodes, so its mismatch cancels in the
+       count (doc/failures.rst).
+     - rows ``zero_residue_*`` and ``offset_sigma_processes`` at tt, ss and ff in CI: -0.47 to 1.42
+       counts of 256 and 0.093 to 0.109% of x (CI of commit 52e636d); ``make mismatch`` at 200
+       samples at each process, README. Built.
    * - D2
      - A failed measure inside a segment's .control went unseen: a missing VALID strobe decoded as
        code -2, and a failed idd measure echoed the supply voltage as 1.8 uA. ``ngspice -b`` exits 0
@@ -299,16 +303,16 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - Sign-off runs ``nproc / 2`` benches at once and each command bench two ngspice processes, so
        no more simulations run than cores. Reset of 30 us, shown sufficient by a start-up run
        (doc/failures.rst).
-     - ``.ci/run`` prints CPU and wall time: 24 min and 135 CPU-minutes on 8 cores (clean clone of
-       commit 5a75e37), and about 76 min on 2 cores as an estimate; README. Built.
+     - ``.ci/run`` prints CPU and wall time: 27 min and 145 CPU-minutes on 8 cores (clean clone
+       of commit 52e636d), and about 81 min on 2 cores as an estimate; README. Built.
    * - D5
      - The model was compared with the transistors only at its own fit points, with noise on the
        model side only.
      - minor
      - A fourth comparison at an x off the fit points, and the model noiseless for every
        comparison.
-     - row ``model_agreement`` prints every point, x = +10% off the fit points: 0.244 count of 256
-       at worst, 0.060 at +10% (CI of commit 5a75e37). Built.
+     - row ``model_agreement`` prints every point, x = +10% off the fit points: 0.322 count of 256
+       at worst, 0.024 at +10% (CI of commit 52e636d). Built.
    * - D6
      - Every model parameter had an ideal default, so a renamed key compiled at its ideal value.
      - minor
@@ -320,8 +324,9 @@ values and process corners that no bench used. D13 to D16 came from a read of th
        cannot see.
      - serious for resolution
      - A noiseless model ramp across D = 0 in steps of 0.001% of x prints its widest flat.
-     - stretch row ``model_dead_band`` (0.01 % of x). Built; it reads 0.013 and is listed as
-       ``model_dead_band`` until the integrator's own conductance row lands with its drawn block.
+     - stretch row ``model_dead_band`` (0.01 % of x). Built; it read 0.013 until the swap
+       switches under the cascodes lowered the conductance at INT, and reads 0.010 in the CI of
+       commit 52e636d.
    * - D8
      - The PHI1 to PHI2 gap was 0.28 ns at ff, so a drawn clock generator could close it.
      - minor
@@ -332,13 +337,16 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - x = -5% read 0.62 count short at tt while 0 and +5% were within 0.01, and no bench named
        the cause.
      - minor
-     - Next stage: a DC balance of the core at x = -5% with INT held, against the loop's segment.
-     - not yet built; listed as ``review_D9``.
+     - ``int_balance``, the DAC balance of the core against INT's level. The cause is the charge
+       that a steered DAC half's output node takes from INT as it follows it (0.47 count) and
+       INT's mean 95 mV below VREF (0.19), both set by where INT swings; 0.7 count is budgeted at
+       x = -5%.
+     - failure note "x = -5% short at tt" with the runs' figures; ``make int_balance``. Built.
    * - D10
      - The supply row left out the counter's own current.
      - minor
      - The counter's flow reports its power at 1 MHz from the typical Liberty.
-     - ``counter_flow`` prints ``supply_ua``, 3.91 uA; the datasheet gives it beside the supply
+     - ``counter_flow`` prints ``supply_ua``, 4.07 uA; the datasheet gives it beside the supply
        figure. Built.
    * - D11
      - The README's results table was cut in two, and CPU time on 2 cores was called CPU time
@@ -354,10 +362,11 @@ values and process corners that no bench used. D13 to D16 came from a read of th
    * - D13
      - The plan's CPU table came to 195 to 245 CPU-minutes with every addition, against 150.
      - serious
-     - Channel and model segments of 128 cycles, ripple segments of 130 (13 whole ripple periods),
+     - Channel and model segments of 128 cycles, ripple segments of 70 (7 whole ripple periods),
        reset of 30 us, merged parallel units.
      - ``.ci/run`` times; one segment a corner at 128 and at 256 cycles, within 0.072 count of 256
-       of each other, recorded in the README. Built.
+       of each other, and the ripple row at 70 and 130 cycles, within 0.036 count, recorded in the
+       README. Built.
    * - D14
      - Once the clock generator and test pairs have layout keys, their schematic fault patches no
        longer reach the simulated circuit.
@@ -376,6 +385,9 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - Halving the drift does not halve the residue: each row is the nominal die's drift plus
        3 sigma, and part of sigma at x = -5% is the gain of the 1:8 Ir units.
      - serious
-     - Next stage: the bench prints nominal and sigma, sigma split into the tester's residue and the
-       drift, with a lever for each part.
-     - not yet built; listed as ``review_D16``.
+     - The zero-procedure bench prints each row's nominal value (the same die with its mismatch
+       switched off) and its drift from the tester's reading beside the tester's residue. Levers
+       were taken for each part: the swap for the offsets' drift and tester residue, RCP for the
+       flip's margin, and two-by-two Ir units for the gain, rejected for their body effect.
+     - zero_procedure figures ``nominal_*`` and ``drift_*``; ``benches/mismatch_table.py`` in
+       ``make mismatch``; README mismatch tables. Built.

@@ -209,8 +209,9 @@ Residue of the stored zero at the slow and fast processes
    near VDD - 0.27 V and the flip 0.13 V above saturation at ff, so the unswapped flip cascodes
    no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C, extracted). The
    rows read -0.47, -1.07, 0.53 and 1.04 at tt, -0.70, -1.19, 0.51 and 0.97 at ss and -0.56,
-   1.10, 0.94 and 1.42 at ff (30 samples, extracted core, ``signoff sim`` before the CI run of
-   this design); the offset sigma fell from 0.34 to 0.09 to 0.11% of x.
+   1.10, 0.94 and 1.42 at ff (30 samples, extracted core, CI of commit 52e636d), and within 1.46
+   at 200 samples (``make mismatch`` on commit 1f1eae8); the offset sigma fell from 0.34 to 0.09 to
+   0.11% of x.
 
    Rejected: the four Ir copy devices (MIS1, MIR1, MIS2, MIR2) as two units in series by two in
    parallel, for half their sigma. The split fell to 0.14 at x = -5% (ff), but the series units'

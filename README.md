@@ -25,21 +25,22 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
         │ input_buffer: two FVFs at VDD - 200 mV, Idiff = Iref - Is │
         │ mirror_bank:  bias, replica, VREF, VRST,                   │
         │               Ir = Iref/8 sink and source, steered         │
+        │ every matched 1:1 pair swapped at mid-window (SWAP)        │
         └───────────────────────┬─────────────────────────────────┘
                                 INT ── integrator (5 pF MIM, reset to VRST)
                                  │
    CLK ── clock_gen ── PHI1/PHI2 ─ comparator (StrongARM, SR latch, retiming latch)
                                  │        └─ DSNK, DSRC steer the Ir halves
-                                BIT ── window_counter (SystemVerilog) ── CODE[14:0], VALID
+                                BIT ── window_counter (SystemVerilog) ── CODE[14:0], VALID, SWAP
 ```
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit 5a75e37 on 2026-12-23
+The figures below come from the `.ci/run` in a clean clone of commit 52e636d on 2026-12-24
 (`signoff run` on both configurations, each ending in SIGNOFF PASS), except the rows marked
-`make core`, which come from one run of that target on the same layout (commit 13a268c). In both
-configurations the input core is simulated from its drawn layout with the capacitance extracted;
-signoff/woomet.toml takes the extraction with the parallel units merged
+`make core`, which come from one run of that target on the layout before the swap switches
+(commit 13a268c). In both configurations the input core is simulated from its drawn layout with
+the capacitance extracted; signoff/woomet.toml takes the extraction with the parallel units merged
 (build/layout/core_merged.spice), and the integrator, comparator, clock generator and test pairs
 from their xschem netlists, with junction areas and the estimated wire loads of
 `spice/woomet_channel.spice`. The source column says which. The worst of the three corners is
@@ -48,22 +49,25 @@ build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.68, 0.01, 0.15 | tt_1v80_27C | extracted core, other blocks schematic |
-| the same | 2 counts of 256 | 0.18, 0.84, 0.80 | ss_1v60_0C | the same |
-| the same | 2 counts of 256 | 1.38, 0.48, 0.63 | ff_2v00_85C | the same |
+| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.82, 0.01, 0.08 | tt_1v80_27C | extracted core, other blocks schematic |
+| the same | 2 counts of 256 | 0.33, 1.14, 1.18 | ss_1v60_0C | the same |
+| the same | 2 counts of 256 | 1.40, 0.32, 0.39 | ff_2v00_85C | the same |
 | wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | the same |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 170.3 (channel), 162.3 (ripple) | ss_1v60_0C | the same |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 and 0.03 (ss), 0.02 and 0.01 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.64 | tt_1v80_27C | the same |
-| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.76 | ss_1v60_0C | the same |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | tt_1v80_27C | extracted core and test pairs |
-| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | tt_1v80_27C | the same |
-| input-node movement, x = -5% to +5% | 0.5 mV | 0.0056 | ff_2v00_85C | extracted (c) |
-| the same, `make core` | 0.5 mV | 0.0065 | ff_2v00_85C | extracted (rc) |
-| FVF phase margin, two-node return ratio | at least 55 deg | 71.3 | ss_1v60_0C | extracted (c) |
-| the same, `make core` | at least 55 deg | 71.2 | ss_1v60_0C | extracted (rc) |
-| Ir against Iref/8 (R8) | 0.3 % | 0.032 | ss_1v60_0C | extracted (c) |
-| PMOS flip ratio (R9) | 0.15 % | 0.012 | ss_1v60_0C | extracted (c) |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 170.8 (channel), 161.5 (ripple) | ss_1v60_0C | the same |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.04 and 0.05 (ss), 0.02 and 0.03 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
+| supply current at x = -5%, sensor excitation included | 55 uA | 44.66 | tt_1v80_27C | the same |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.68 | ss_1v60_0C | the same |
+| charge into INT at each swap edge | 100 fC | 8.4 | ss_1v60_0C | extracted core and test pairs |
+| input-referred offset sigma, mean of the swap phases, 30 samples | 0.5 % of x | 0.099, 0.093, 0.109 | tt, ss and ff | the same |
+| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -0.47, -1.07, 0.53, 1.04 | tt_1v80_27C | extracted core, test pairs schematic |
+| the same | within 2 counts of 256 | -0.70, -1.19, 0.51, 0.97 | ss_1v60_0C | the same |
+| the same | within 2 counts of 256 | -0.56, 1.10, 0.94, 1.42 | ff_2v00_85C | the same |
+| input-node movement, x = -5% to +5% | 0.5 mV | 0.0057 | ff_2v00_85C | extracted (c) |
+| the same, `make core` | 0.5 mV | 0.0065 | ff_2v00_85C | extracted (rc), core before the swap |
+| FVF phase margin, two-node return ratio, both swap phases | at least 55 deg | 71.2 | ss_1v60_0C | extracted (c) |
+| the same, `make core` | at least 55 deg | 71.2 | ss_1v60_0C | extracted (rc), core before the swap |
+| Ir against Iref/8 (R8) | 0.3 % | 0.104 | ff_2v00_85C | extracted (c) |
+| PMOS flip ratio (R9) | 0.15 % | 0.0054 | ss_1v60_0C | extracted (c) |
 | VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | extracted (c) |
 | VREF against VDD/2 (R7) | 30 mV | below 1e-8 | every corner | extracted (c) |
 | CLK rise to PHI2 rise (R7) | 40 ns | 34.5 | ss_1v60_0C | schematic |
@@ -72,31 +76,32 @@ build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin
 | select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C | schematic |
 | select switch off-current | 10 nA | 0.22 | ff_2v00_85C | schematic |
 | gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | schematic |
-| model against transistors, x = -5%, 0, +5% and +10%, 128-cycle segments from reset, model noiseless | 1 count of 256 | 0.244 | tt_1v80_27C | model and extracted core |
-| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.34 | tt_1v80_27C | model |
-| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30688 | tt_1v80_27C | model |
-| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0044 | tt_1v80_27C | model, estimate from .noise |
-| dead band, widest flat of a noiseless ramp across D = 0 (stretch, D7), not met | 0.01 % of x | 0.013 | tt_1v80_27C | model |
-| counter bench failures, RTL at windows of 16 to 8192 and the model at 256 and 8192 | 0 | 0 | no corner | Icarus |
+| model against transistors, x = -5%, 0, +5% and +10%, 128-cycle segments from reset, model noiseless | 1 count of 256 | 0.322 | tt_1v80_27C | model and extracted core |
+| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.24 | tt_1v80_27C | model |
+| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30701 | tt_1v80_27C | model |
+| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0042 | tt_1v80_27C | model, estimate from .noise |
+| dead band, widest flat of a noiseless ramp across D = 0 (stretch, D7) | 0.01 % of x | 0.010 | tt_1v80_27C | model |
+| counter bench failures, RTL at windows of 16 to 8192 and the model at 256 and 8192, SWAP included | 0 | 0 | no corner | Icarus |
 | unknown counter outputs after reset, RTL and gates | 0 | 0 | no corner | Icarus |
-| counter setup and hold slack, 5% derate | at least 0 ns | 496.3 and 0.19 | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed |
+| counter setup and hold slack, 5% derate | at least 0 ns | 96.3 and 0.19 | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed |
 | routing, DRC, antenna and electrical violations of the counter | 0 | 0 | | routed |
-| counter supply current at 1 MHz, BIT toggling each cycle (D10) | | 3.91 uA (7.03 uW) | tt_025C_1v80 Liberty | routed |
-| core area | | 155,075 um2 | | layout |
+| counter supply current at 1 MHz, BIT toggling each cycle (D10) | | 4.07 uA (7.32 uW) | tt_025C_1v80 Liberty | routed |
+| core area | | 163,146 um2 | | layout |
 
 The density rows hold with a zero stored at the tester's 1.8 V and 27 C, and the rows of the zero
-procedure under mismatch hold at the supply and temperature limits after three sizing attempts
-(doc/failures.rst). The counter's own 3.9 uA is not in the supply row, whose cosimulated counter
-draws nothing; with it the channel takes 48.5 uA at tt_1v80_27C and x = -5%, against 55. What is
-still open is listed in `signoff/pending`, including the dead band, which the conductance at INT
-sets (see the channel model below).
+procedure under mismatch hold at the supply and temperature limits at every process, with the
+matched pairs of the core swapped at mid-window (doc/failures.rst). The counter's own 4.1 uA is
+not in the supply row, whose cosimulated counter draws nothing; with it the channel takes 48.7 uA
+at tt_1v80_27C and x = -5%, against 55. The setup slack is that of SWAP, which leaves its
+flip-flop on the CLK fall and must reach the core within 100 ns of it. What is still open is
+listed in `signoff/pending`.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| input_buffer | xschem/input_buffer.sch | two flipped voltage followers, shunt copies, PMOS flip, subtraction into INT |
-| mirror_bank | xschem/mirror_bank.sch | bias from IBIAS, VCM replica, cascode biases, VREF, VRST, Ir sink and source with steering |
+| input_buffer | xschem/input_buffer.sch | two flipped voltage followers, shunt copies, PMOS flip, subtraction into INT, swap switches of the shunt and copy pairs, the flip and the IB sinks |
+| mirror_bank | xschem/mirror_bank.sch | bias from IBIAS, VCM replica, cascode biases, VREF, VRST, Ir sink and source with steering, swap switches of the Ir flip and the SWAP driver |
 | core | xschem/core.sch, layout/core.tcl | wrapper of input_buffer and mirror_bank, and its common-centroid layout in Magic Tcl |
 | core, extracted | layout/merge_parallel.py | the core's extraction with the parallel units of each device merged, which the channel benches run on |
 | integrator | xschem/integrator.sch | 5 pF cap_mim_m3_1 and the reset switch to VRST |
@@ -104,7 +109,7 @@ sets (see the channel model below).
 | clock_gen | xschem/clock_gen.sch | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
 | test_pairs | xschem/test_pairs.sch | res_high_po zero and gain pairs, eight select switches, TEST decode |
 | woomet_channel | spice/woomet_channel.spice | the channel above the leaves, with wire loads and the counter |
-| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 256, 260 or 1024 in the benches) |
+| window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 70, 128, 256 or 1024 in the benches), and the SWAP phase |
 | window counter flow | flow/counter_flow.sh, flow/counter/ | the counter through the stock OpenROAD flow on sky130hd |
 | channel model | model/woomet_model.sv, model/current_noise.sv | real-number SystemVerilog model of the channel, with the counter's RTL inside |
 
@@ -115,12 +120,15 @@ the schematics to doc/schematic_CELL.png, which doc/datasheet.md shows.
 The core layout places every matched set common-centroid from single-finger units, with dummies at
 both ends of each array and a guard ring around each block. XS and XR run on wide metal from the
 pins to the follower sources. The steering switches end the cascode rows of the Ir units, so that
-the Ir outputs stay inside their rows (6.2 and 7.6 fF of wiring capacitance). The script draws every device
+the Ir outputs stay inside their rows (10.8 and 11.8 fF of wiring capacitance). The NMOS swap
+switches end the nfet cascode row and the PMOS ones the flip-cascode row, each switch mirrored
+about its group's centre with its counterpart, and SWAP, SWAPN and SWAPP leave their rows to the
+right on risers of their own, with no extracted coupling to INT or any bias net. The script draws every device
 with the PDK's Magic generators and every wire itself. `make layout` writes the GDS to
 build/layout, extracts it with `signoff extract` and writes build/layout/core_merged.spice, in
 which units that share all four nets and their geometry are one instance and shorted dummies are
 dropped; it simulates as the unmerged extraction does at about half the CPU time. The core is
-155,070 um2. `make png` draws the picture below from the GDS with KLayout.
+376.26 by 433.60 um, 163,146 um2. `make png` draws the picture below from the GDS with KLayout.
 
 ![core layout](doc/core_layout.png)
 
@@ -137,12 +145,35 @@ dropped; it simulates as the unmerged extraction does at about half the CPU time
 | BIT | out | retimed bitstream |
 | CODE[14:0], VALID | out | window count in two's complement, and its one-cycle strobe |
 
+SWAP is not a pin: the counter drives it into the core (next section).
+
 | TEST_ZERO | TEST_GAIN | selected on XS and XR |
 |---|---|---|
 | 0 | 0 | external sensor and reference |
 | 1 | 0 | zero pair, straight |
 | 1 | 1 | zero pair, crossed |
 | 0 | 1 | gain pair, 26:25 units (D = 0.3077) |
+
+## Swap of the matched pairs
+
+Each matched 1:1 pair of the core trades places at mid-window: the sensor shunt and its copy, the
+reference shunt and its copy, the two devices of the PMOS flip, the two IB sinks and the two
+devices of the Ir flip. The two devices of a pair share their gate, so only their drains move.
+Switches connect each device's drain to the source of one cascode or the other (nfet 1/0.15 for
+the nfet pairs, two pfet 2/0.15 units for each flip switch), so every cascode stays on its own
+output and both sides of a switch sit at one voltage. A pair's mismatch then reads with opposite
+signs in the two halves of a window and cancels in its count, while the law stays 8x/(1+x).
+
+| signal | from | function |
+|---|---|---|
+| SWAP | window counter | low for the first WINDOW/2 periods of each window and high for the rest, moving on the CLK fall; RST and a TEST change restart it with the window |
+| SWAPN, SWAPP | two inverters in mirror_bank | gate drives of the switches, full supply swing |
+
+SWAP moves on the CLK fall, half a period from the comparator's decisions, because each swap
+puts some charge into INT (row `swap_charge`). The cascodes do not swap. RCP puts the pfet drains
+near VDD - 0.27 V, which leaves the flip 0.13 V above saturation at ff_2v00_85C, so the flip
+cascodes' own mismatch stays small. The zero-procedure and offset benches balance the DAC in both
+phases and take the mean, as the count does.
 
 ## Production test
 
@@ -165,7 +196,7 @@ VALID for one window; a VALID within two CLK rises of the change still belongs t
 ## How the channel is measured
 
 Each channel segment is its own ngspice process: a supply ramp, a reset of 30 us, then one counter
-window of 128 cycles (130 in the ripple runs, 13 whole periods of the 100 kHz ripple). The density
+window of 128 cycles (70 in the ripple runs, 7 whole periods of the 100 kHz ripple). The density
 of a segment is its count plus its integrator residue,
 D = (N1 - N0)/N + (V_end - V_start)/(N P), where V is INT 60 ns after a CLK rise and the packet P is
 half the difference between the mean INT step of a source cycle and of a sink cycle in the same
@@ -196,16 +227,19 @@ block runs at tt_1v80_27C on the corner's cells (benches/model.py), then runs th
 its noise and four transistor segments of 128 cycles from reset, at x = -5%, 0 and +5%, where
 R_IN, COPY_GAIN and FLIP are fitted, and at +10%, off the fit points. The model refuses to
 compile unless every fitted parameter is given and no unknown one is. In the CI of commit
-5a75e37 the two agreed within 0.244 count of 256 (0.060 at +10%). doc/datasheet.md lists the
+52e636d the two agreed within 0.322 count of 256 at x = -5%, 0.094 at 0, 0.086 at +5% and 0.024 at
++10%; the model leaves out the charge that a steered DAC half's node takes from INT, which is
+largest at x = -5% (doc/failures.rst). doc/datasheet.md lists the
 fitted parameters and what the model leaves out. `make records` runs what is too long for CI on
 the model.
 
-The conductance at INT (5.6 nS fitted, against 5.33 pF) leaks 1.06e-3 of INT's offset a period,
-so the first-order loop locks its pattern over a band of inputs around D = 0. The model_window
-bench ramps a noiseless model across D = 0 in steps of 0.001% of x with 8192-cycle windows and
-prints the widest flat: 0.013% of x in the CI of commit 5a75e37, as the loop estimate of
-+-0.0066% predicts, against the stretch target of 0.01%, the resolution that the specification
-asks for. The integrator's own conductance and the DAC halves' output conductance set it.
+The conductance at INT (4.4 nS fitted, 4.1 of it the subtraction output and 0.3 the mean of the
+DAC halves, against 5.35 pF) leaks 8.3e-4 of INT's offset a period, so the first-order loop locks its pattern
+over a band of inputs around D = 0. The model_window bench ramps a noiseless model across D = 0 in
+steps of 0.001% of x with 8192-cycle windows and prints the widest flat: 0.010% of x in the CI of
+commit 52e636d, at the stretch target of 0.01%, the resolution that the specification asks for. It
+read 0.013% with 5.6 nS before the swap switches went under the cascodes, whose on-resistance
+raises the output resistance of the copy and flip.
 
 ## Planted faults
 
@@ -235,7 +269,8 @@ segment against the law, with no zero correction, and its wrong decisions and IN
 |---|---|
 | `make test` | netlists, RTL and layout, the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners` | the channel on the production procedure at every corner |
-| `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples (`runs/mismatch.toml`) |
+| `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples at each process (`runs/mismatch.toml`), and their tables (`benches/mismatch_table.py`) |
+| `make int_balance` | the DAC balance of the core against INT's level at tt_1v80_27C, with the conductance at INT (`benches/int_balance.py`) |
 | `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
 | `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
 | `make unit` | tests of the segment and zero-procedure readers on recorded logs, the model and its fit, and the merge of the extracted core |
@@ -306,69 +341,124 @@ One segment each, before zero correction (law -107.79 at x = -5% and +97.52 at x
 No block stops working and no row is missed at any crossing. The clock, comparator and kickback
 rows were rerun at every crossing once the clock generator's feedback inverters went to L = 4 um
 (`signoff sim runs/crossings.toml clock comparator kickback`, commit 5a75e37). The other rows
-and the segments are of commit 13a268c, before that change, and were not rerun. At the R7
+and the segments are of commit 13a268c, before that change, and were not rerun. None of the
+crossings was rerun on the core with its swap switches (commit 52e636d). At the R7
 crossing the packet is 280 mV and INT keeps 87 mV of headroom. Before zero correction x = +5% reads 0.3 to 1.1 counts
 under the law at every crossing, while x = -5% is within 0.3, so a gain shortfall of about 0.3 to
 0.6% is left for the density rows to absorb.
 
 ## Mismatch
 
-`make mismatch` ran the offset bench and the zero procedure at 200 fixed-seed samples
-(`runs/mismatch.toml`, input core extracted with merged units, tt process, commit 13a268c,
-2026-12-23). The zero procedure takes each sample's zero from the zero pair straight and crossed at
-1.8 V and 27 C and reads the sensor at the supply and temperature limits. Offsets are in % of x,
-residues and zeros in counts of 256.
+`make mismatch` ran the offset bench and the zero procedure at 200 fixed-seed samples at each
+process (`runs/mismatch.toml`, input core extracted with merged units, commit 1f1eae8, 2026-12-24),
+and `benches/mismatch_table.py` wrote the tables below. The zero procedure takes each sample's zero
+from the zero pair straight and crossed at 1.8 V and 27 C with the corner's process and reads the
+sensor at the supply and temperature limits; each reading is the mean of the DAC balances of the
+two swap phases. Offsets are in % of x, residues and zeros in counts of 256. For each row the
+nominal die is the same reading with the mismatch switched off, the sigma at the tester is that of
+the residue at 1.8 V and 27 C at the same x, and the drift is the row less that residue.
 
-| figure | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst sample (seed) | limit |
-|---|---|---|---|---|---|---|---|
-| offset.x_offset | 200 | -0.024 | 0.264 | -0.815 | 0.767 | -0.761 (18) | sigma 0.5 |
-| residue, 1.6 V, 0 C, x = 0 | 200 | -0.262 | 0.274 | -1.085 | 0.560 | -0.913 (43) | within +-2 |
-| residue, 1.6 V, 0 C, x = -5% | 200 | -0.115 | 0.601 | -1.919 | 1.689 | -1.548 (43) | within +-2 |
-| residue, 2.0 V, 85 C, x = 0 | 200 | 0.205 | 0.496 | -1.284 | 1.694 | 1.380 (160) | within +-2 |
-| residue, 2.0 V, 85 C, x = -5% | 200 | 0.376 | 0.418 | -0.877 | 1.629 | 1.747 (96) | within +-2 |
-| stored zero | 200 | -0.187 | 5.215 | -15.832 | 15.457 | 21.067 (28) |  |
-| zero pair straight less crossed, half | 200 | -0.171 | 1.626 | -5.049 | 4.707 | -4.339 (160) |  |
-| residue at the tester, x = 0 | 200 | 0.003 | 0.007 | -0.018 | 0.023 | 0.023 (28) |  |
-| zero at 17% less sensor current, shift | 200 | 0.097 | 0.481 | -1.346 | 1.541 | -1.475 (19) |  |
+### tt_1v80_27C
 
-Every row is met. The zero pair's own mismatch (1.6 counts sigma) is cancelled by the crossed
-reading to 0.007 count sigma (review R2). With 17% less sensor current at the tester's conditions
-the zero moves by 0.48 count sigma, and not in proportion to the offset (review R14). Three sizing
-attempts led here (doc/failures.rst); the row at 1.6 V, 0 C and x = -5% keeps the least margin.
+Offset before zero correction, 200 samples: mean -0.018 and sigma 0.122 % of x (sigma 0.256 and 0.286 in the first and second swap phase alone), worst -0.332 (seed 98).
+
+| figure | samples | nominal die | mean | sigma | sigma at the tester | sigma of the drift | nominal + 3 sigma | worst sample (seed) |
+|---|---|---|---|---|---|---|---|---|
+| residue, 1.6 V, 0 C, x = 0 | 200 | -0.256 | -0.262 | 0.089 | 0.002 | 0.090 | 0.524 | -0.533 (175) |
+| residue, 1.6 V, 0 C, x = -5% | 200 | -0.066 | -0.091 | 0.336 | 0.277 | 0.095 | 1.074 | -0.989 (51) |
+| residue, 2.0 V, 85 C, x = 0 | 200 | 0.188 | 0.195 | 0.134 | 0.002 | 0.134 | 0.590 | 0.530 (175) |
+| residue, 2.0 V, 85 C, x = -5% | 200 | 0.405 | 0.394 | 0.229 | 0.277 | 0.143 | 1.093 | 1.119 (127) |
+| residue at the tester, x = 0 | 200 | | 0.002 | 0.002 | | | | 0.009 (141) |
+| residue at the tester, x = -5% | 200 | | 0.164 | 0.277 | | | | 0.913 (45) |
+| stored zero | 200 | | -0.451 | 2.395 | | | | 6.256 (70) |
+| offset that the swap cancels, half the phase difference | 200 | | -0.150 | 4.770 | | | | 11.901 (32) |
+| zero pair straight less crossed, half | 200 | | -0.172 | 1.626 | | | | -4.312 (160) |
+| zero at 17% less sensor current, shift | 200 | | 0.072 | 0.081 | | | | 0.325 (28) |
+
+### ss_1v60_0C
+
+Offset before zero correction, 200 samples: mean -0.035 and sigma 0.115 % of x (sigma 0.258 and 0.286 in the first and second swap phase alone), worst -0.336 (seed 98).
+
+| figure | samples | nominal die | mean | sigma | sigma at the tester | sigma of the drift | nominal + 3 sigma | worst sample (seed) |
+|---|---|---|---|---|---|---|---|---|
+| residue, 1.6 V, 0 C, x = 0 | 200 | -0.414 | -0.416 | 0.114 | 0.049 | 0.098 | 0.756 | -0.798 (175) |
+| residue, 1.6 V, 0 C, x = -5% | 200 | -0.209 | -0.228 | 0.326 | 0.267 | 0.103 | 1.188 | -1.159 (41) |
+| residue, 2.0 V, 85 C, x = 0 | 200 | 0.121 | 0.133 | 0.130 | 0.049 | 0.118 | 0.511 | 0.409 (162) |
+| residue, 2.0 V, 85 C, x = -5% | 200 | 0.312 | 0.308 | 0.225 | 0.267 | 0.126 | 0.985 | 1.024 (127) |
+| residue at the tester, x = 0 | 200 | | -0.048 | 0.049 | | | | -0.196 (28) |
+| residue at the tester, x = -5% | 200 | | 0.111 | 0.267 | | | | 0.952 (45) |
+| stored zero | 200 | | -0.383 | 2.200 | | | | 5.834 (70) |
+| offset that the swap cancels, half the phase difference | 200 | | -0.152 | 4.633 | | | | 11.745 (32) |
+| zero pair straight less crossed, half | 200 | | -0.170 | 1.618 | | | | -4.298 (160) |
+| zero at 17% less sensor current, shift | 200 | | 0.065 | 0.072 | | | | 0.282 (28) |
+
+### ff_2v00_85C
+
+Offset before zero correction, 200 samples: mean -0.008 and sigma 0.131 % of x (sigma 0.245 and 0.278 in the first and second swap phase alone), worst 0.346 (seed 52).
+
+| figure | samples | nominal die | mean | sigma | sigma at the tester | sigma of the drift | nominal + 3 sigma | worst sample (seed) |
+|---|---|---|---|---|---|---|---|---|
+| residue, 1.6 V, 0 C, x = 0 | 200 | -0.095 | -0.109 | 0.128 | 0.092 | 0.098 | 0.480 | -0.402 (162) |
+| residue, 1.6 V, 0 C, x = -5% | 200 | 0.108 | 0.071 | 0.374 | 0.312 | 0.105 | 1.231 | 1.167 (158) |
+| residue, 2.0 V, 85 C, x = 0 | 200 | 0.344 | 0.342 | 0.206 | 0.092 | 0.174 | 0.963 | 0.921 (175) |
+| residue, 2.0 V, 85 C, x = -5% | 200 | 0.637 | 0.613 | 0.281 | 0.312 | 0.184 | 1.480 | 1.294 (127) |
+| residue at the tester, x = 0 | 200 | | 0.130 | 0.092 | | | | 0.438 (28) |
+| residue at the tester, x = -5% | 200 | | 0.323 | 0.312 | | | | 1.146 (158) |
+| stored zero | 200 | | -0.608 | 2.682 | | | | -6.855 (175) |
+| offset that the swap cancels, half the phase difference | 200 | | -0.146 | 4.939 | | | | 12.631 (41) |
+| zero pair straight less crossed, half | 200 | | -0.174 | 1.643 | | | | -4.341 (160) |
+| zero at 17% less sensor current, shift | 200 | | 0.080 | 0.097 | | | | 0.384 (28) |
+
+Every row is met at every process. The rows' own figures of signoff (3 sigma about the mean of 200
+samples) are -0.53, -1.10, 0.60 and 1.08 at tt, -0.76, -1.21, 0.52 and 0.98 at ss and -0.49, 1.19,
+0.96 and 1.46 at ff, and the offset sigma 0.122, 0.115 and 0.131% of x. The nominal die plus
+3 sigma stays within 1.48 counts, against the target of 1.5 and the limit of 2; the largest is
+the hot reading at x = -5% and ff, where the nominal die alone drifts 0.64 count (its copy and
+flip outputs see the supply move by half as much as their inputs, doc/failures.rst). The swap
+cancels an offset of 4.6 to 4.9 counts sigma, half the difference of the two phases, and leaves
+a stored zero of 2.2 to 2.7 counts sigma, mostly the followers. At x = -5% the 1:8 Ir units leave
+0.27 to 0.31 count sigma of gain that no zero removes. The zero pair's own mismatch (1.6 counts
+sigma) is cancelled by the crossed reading (review R2).
 
 ## Run time
 
-The whole `.ci/run` in a clean clone of commit 5a75e37 took 24 minutes of wall time and
-135 CPU-minutes on 8 cores (2026-12-23), against the aims of 30 minutes and 150 CPU-minutes;
+The whole `.ci/run` in a clean clone of commit 52e636d took 27 minutes of wall time and
+145 CPU-minutes on 8 cores (2026-12-24), against the aims of 30 minutes and 150 CPU-minutes;
 `.ci/run` prints both as its last line. The Makefile runs `nproc / 2` sign-off jobs at once and
-lets each command bench start two ngspice processes, so no more simulations run than cores. A
-second clean-clone run, of commit 1619214, which only drops an unused counter build, gave the same
-figures in 23 minutes and 128 CPU-minutes, with at most 8 ngspice processes at once (counted every
-2 s).
+lets each command bench start two ngspice processes, so no more simulations run than cores; at
+most 8 ngspice processes ran at once (counted every 2 s).
+
+The run of commit 1f1eae8, the same design with 130-cycle ripple segments, took 28 minutes and
+155 CPU-minutes: the swap had added 24 switches and 4 inverters to every channel cycle and the
+zero procedure and offset rows had gone to three processes. The ripple segments are now 70 cycles,
+7 whole periods of the ripple. At both corners and both x, their count shifts were within 0.036
+count of 256 of the 130-cycle ones (0.044 and 0.055 against 0.080 and 0.058 at ss, 0.022 and 0.035
+against 0.018 and 0.028 at ff, in the CI of commit 52e636d against that of 1f1eae8), with the
+smallest headroom 161.5 mV in both and every decision right.
 
 The transient segments take most of it. Each is its own ngspice process: a reset of 30 us, then
-128 cycles (130 in the ripple runs). The CPU-minutes are the sums of the seconds each segment
+128 cycles (70 in the ripple runs). The CPU-minutes are the sums of the seconds each segment
 printed in that run.
 
 | transient work of one CI | segments | simulated cycles | CPU-minutes |
 |---|---|---|---|
-| channel: 3 corners, 5 segments each | 15 | 2,370 | 57.8 |
-| ripple: 2 corners, 2 x, clean and disturbed | 8 | 1,280 | 30.6 |
-| supply: 64 cycles | 1 | 94 | 2.4 |
-| model: 4 transistor segments | 4 | 632 | 15.1 |
-| total transient | 28 | 4,376 | 105.9 |
-| the rest: build, unit tests, block benches, DC, mismatch samples, model fits and ramp, counter bench and flow, faults, core configuration | | | 29 |
-| whole CI | | | 135 |
+| channel: 3 corners, 5 segments each | 15 | 2,370 | 61.9 |
+| ripple: 2 corners, 2 x, clean and disturbed | 8 | 800 | 20.1 |
+| supply: 64 cycles | 1 | 94 | 2.5 |
+| model: 4 transistor segments | 4 | 632 | 17.3 |
+| total transient | 28 | 3,896 | 101.9 |
+| the rest: build, unit tests, block benches, DC, mismatch samples at three processes, model fits and ramp, counter bench and flow, faults, core configuration | | | 43 |
+| whole CI | | | 145 |
 
-A segment cost 1.32 to 1.61 s of CPU a cycle with eight simulations on eight cores. Alone on a
+A segment cost 1.48 to 1.68 s of CPU a cycle with eight simulations on eight cores. Alone on a
 core it cost 1.1 s a cycle on the extracted core with merged units and 0.8 s on the core's
-schematic (reltol 1e-4 and no step limit, doc/failures.rst), against an aim of 0.4 s that four
-settings did not reach; it is listed as `cycle_time`.
+schematic before the swap switches (reltol 1e-4 and no step limit, doc/failures.rst), against an
+aim of 0.4 s that four settings did not reach; it is listed as `cycle_time`.
 
 On 2 cores the Makefile runs one sign-off job of two processes at a time. As an estimate, not a
-run, the wall time is then about half the CPU-minutes, 68 minutes, plus the serial build and the
-counter's flow (about 3 minutes), plus half of the three rounds in which a corner's fifth channel
-segment runs alone (about 5 minutes), so about 76 minutes against CI's 120.
+run, the wall time is then about half the CPU-minutes, 73 minutes, plus the serial build
+and the counter's flow (about 3 minutes), plus half of the three rounds in which a corner's fifth
+channel segment runs alone (about 5 minutes), so about 81 minutes against CI's 120.
 
 At each corner one segment at x = -5% was run at 128 and at 256 cycles, outside CI on commit
 5a75e37's circuits (`benches/channel.py supply`, extracted core):
@@ -381,6 +471,11 @@ At each corner one segment at x = -5% was run at 128 and at 256 cycles, outside 
 
 Every decision was right in all nine runs, and at reltol 2.5e-5 the code, the packet and the INT
 headroom (within 1 mV) were those of reltol 1e-4.
+
+With the swapped core, one segment a corner at x = -5% and 128 cycles was run again at reltol
+2.5e-5 on commit 1f1eae8 (`benches/channel.py supply --cycles 128`, scratch configuration): it read
+-107.567, -107.923 and -107.119 at tt, ss and ff against -107.568, -107.924 and -107.119 in that
+commit's CI, with the same code, packet and headroom, and every decision right.
 
 `make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
 (commit 13a268c, 302-cycle segments of the time). On commit ec31191, with the three targets sharing

@@ -10,7 +10,8 @@ resistance ratio:
     D = (N1 - N0) / N = 8x / (1 + x),   x = dR / R0
 
 A SystemVerilog window counter turns the bitstream into a two's-complement code every 8192 clock
-cycles. The channel contains the input core (buffer and mirror bank, drawn in Magic), a 5 pF MIM
+cycles, and every matched pair of the input core trades places at mid-window, so that its
+mismatch cancels in the count. The channel contains the input core (buffer and mirror bank, drawn in Magic), a 5 pF MIM
 integrator, a StrongARM comparator with a retiming latch, a non-overlap clock generator, the
 on-chip test pairs and the counter.
 
@@ -63,13 +64,14 @@ on-chip test pairs and the counter.
 
 Every figure names the run that made it and its source. The runs are:
 
-- **CI 5a75e37**: `.ci/run` in a clean clone of commit 5a75e37 on 2026-12-23, `signoff run` on
+- **CI 52e636d**: `.ci/run` in a clean clone of commit 52e636d on 2026-12-24, `signoff run` on
   signoff/woomet.toml and signoff/core.toml, which ended in SIGNOFF PASS for both. The input core
   is simulated from its extracted capacitance (build/layout/core_merged.spice), and the other
   blocks from their schematics with junction areas and estimated wire loads. Channel and model
-  segments are 128 cycles from a 30 us reset, ripple segments 130.
-- **make core 13a268c**: `make core` on commit 13a268c, the core extracted with wire resistance.
-- **make mismatch 13a268c**: `make mismatch` on commit 13a268c, 200 fixed-seed samples.
+  segments are 128 cycles from a 30 us reset, ripple segments 70.
+- **make core 13a268c**: `make core` on commit 13a268c, the core before its swap switches extracted
+  with wire resistance.
+- **make mismatch 1f1eae8**: `make mismatch` on commit 1f1eae8, 200 fixed-seed samples at each process.
 - **make records ec31191**, **make tester ec31191**: those targets on commit ec31191, model fitted
   at tt_1v80_27C from block runs on the extracted core, with the clock generator before its
   change for the 1 ns gap.
@@ -82,65 +84,98 @@ and capacitors, and ff_2v00_85C low ones.
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.68, 0.01, 0.15 | 1.32 | tt_1v80_27C | extracted core, other blocks schematic | CI 5a75e37 |
-| the same | 2 counts of 256 | 0.18, 0.84, 0.80 | 1.16 | ss_1v60_0C | the same | CI 5a75e37 |
-| the same | 2 counts of 256 | 1.38, 0.48, 0.63 | 0.62 | ff_2v00_85C | the same | CI 5a75e37 |
-| input-referred offset sigma, 30 samples | 0.5 % of x | 0.337 | 0.163 | tt_1v80_27C | extracted core and test pairs | CI 5a75e37 |
-| the same, 200 samples | 0.5 % of x | 0.264 | 0.236 | tt_1v80_27C | the same | make mismatch 13a268c |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.10 | 1.90 | ss_1v60_0C | extracted core, other blocks schematic | CI 5a75e37 |
-| input-node movement over full scale | 0.5 mV | 0.0056 | 0.494 | ff_2v00_85C | extracted (c) | CI 5a75e37 |
-| the same, with wire resistance | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
-| FVF phase margin | at least 55 deg | 71.3 | 16.3 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
-| the same, with wire resistance | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
-| supply current, sensor excitation included | 55 uA | 44.64 | 10.36 | tt_1v80_27C | extracted core, other blocks schematic | CI 5a75e37 |
-| model against transistors, x = -5%, 0, +5%, +10% | 1 count of 256 | 0.244 | 0.756 | tt_1v80_27C | model and extracted core | CI 5a75e37 |
-| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0044 | 0.0056 | tt_1v80_27C | model, noise estimated from .noise | CI 5a75e37 |
-| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 5a75e37 |
-| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 5a75e37 |
-| counter setup slack, 5% derate | at least 0 ns | 496.3 | 496.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 5a75e37 |
-| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 5a75e37 |
-| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 5a75e37 |
+| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.82, 0.01, 0.08 | 1.18 | tt_1v80_27C | extracted core, other blocks schematic | CI 52e636d |
+| the same | 2 counts of 256 | 0.33, 1.14, 1.18 | 0.82 | ss_1v60_0C | the same | CI 52e636d |
+| the same | 2 counts of 256 | 1.40, 0.32, 0.39 | 0.60 | ff_2v00_85C | the same | CI 52e636d |
+| input-referred offset sigma, mean of the swap phases, 30 samples | 0.5 % of x | 0.099 | 0.401 | tt_1v80_27C | extracted core and test pairs | CI 52e636d |
+| the same at every process | 0.5 % of x | 0.099, 0.093, 0.109 | 0.391 | tt, ss, ff | the same | CI 52e636d |
+| the same, 200 samples | 0.5 % of x | 0.122, 0.115, 0.131 | 0.369 | tt, ss, ff | the same | make mismatch 1f1eae8 |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.055 | 1.945 | ss_1v60_0C | extracted core, other blocks schematic | CI 52e636d |
+| input-node movement over full scale | 0.5 mV | 0.0057 | 0.494 | ff_2v00_85C | extracted (c) | CI 52e636d |
+| the same, with wire resistance, core before the swap switches | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
+| FVF phase margin, both swap phases | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (c) | CI 52e636d |
+| the same, with wire resistance, core before the swap switches | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
+| supply current, sensor excitation included | 55 uA | 44.66 | 10.34 | tt_1v80_27C | extracted core, other blocks schematic | CI 52e636d |
+| model against transistors, x = -5%, 0, +5%, +10% | 1 count of 256 | 0.322 | 0.678 | tt_1v80_27C | model and extracted core | CI 52e636d |
+| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0042 | 0.0058 | tt_1v80_27C | model, noise estimated from .noise | CI 52e636d |
+| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 52e636d |
+| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 52e636d |
+| counter setup slack, 5% derate | at least 0 ns | 96.3 | 96.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 52e636d |
+| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 52e636d |
+| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 52e636d |
 
 The density figure is given for each of x = -5%, 0 and +5%, and the margin is that of the worst.
 Each density is the count of a 128-cycle segment from reset plus its integrator residue, less one
-zero stored at 1.8 V and 27 C from the zero pair straight and crossed on the same die.
+zero stored at 1.8 V and 27 C from the zero pair straight and crossed on the same die. At x = -5%
+about 0.7 count of it is the charge that the steered DAC nodes take from INT and INT's level, and
+at ss the x = 0 and +5% readings carry the nominal die's drift to 1.6 V and 0 C (doc/failures.rst).
+One segment a corner at x = -5% gave the same code, packet and headroom at reltol 2.5e-5 and a
+density within 0.001 count (`benches/channel.py supply --cycles 128`, commit 1f1eae8).
 
 ### Rows of the design review
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 5a75e37 |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 170.3 | 170.3 | ss_1v60_0C | the same | CI 5a75e37 |
-| the same, ripple segments | at least 0 mV | 162.3 | 162.3 | ss_1v60_0C | the same | CI 5a75e37 |
-| Ir against Iref/8 | 0.3 % | 0.032 | 0.268 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
-| PMOS flip ratio | 0.15 % | 0.012 | 0.138 | ss_1v60_0C | extracted (c) | CI 5a75e37 |
-| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 5a75e37 |
-| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 5a75e37 |
-| bit-dependent charge into INT | 1.0 fC a cycle | 0.76 | 0.24 | ss_1v60_0C | extracted core, comparator schematic | CI 5a75e37 |
-| CLK rise to PHI2 rise | 40 ns | 34.5 | 5.5 | ss_1v60_0C | schematic | CI 5a75e37 |
-| PHI1 to PHI2 gap | at least 1 ns | 1.76 | 0.76 | ff_2v00_85C | schematic | CI 5a75e37 |
-| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 5a75e37 |
-| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 5a75e37 |
-| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 5a75e37 |
-| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 5a75e37 |
-| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -1.09, 1.76, 1.70, 1.68 | 0.24 | tt_1v80_27C | extracted core and test pairs | CI 5a75e37 |
-| the same, 200 samples | within 2 counts of 256 | -1.08, -1.92, 1.69, 1.63 | 0.08 | tt_1v80_27C | the same | make mismatch 13a268c |
-| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.34 | 1.66 | tt_1v80_27C | model | CI 5a75e37 |
-| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30688 | 0.0039 | tt_1v80_27C | model | CI 5a75e37 |
-| dead band, widest flat of a noiseless model ramp across D = 0 (stretch), not met | 0.01 % of x | 0.013 | -0.003 | tt_1v80_27C | model | CI 5a75e37 |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 52e636d |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 170.8 | 170.8 | ss_1v60_0C | the same | CI 52e636d |
+| the same, ripple segments | at least 0 mV | 161.5 | 161.5 | ss_1v60_0C | the same | CI 52e636d |
+| Ir against Iref/8 | 0.3 % | 0.104 | 0.196 | ff_2v00_85C | extracted (c) | CI 52e636d |
+| PMOS flip ratio | 0.15 % | 0.0054 | 0.145 | ss_1v60_0C | extracted (c) | CI 52e636d |
+| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 52e636d |
+| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 52e636d |
+| bit-dependent charge into INT | 1.0 fC a cycle | 0.68 | 0.32 | ss_1v60_0C | extracted core, comparator schematic | CI 52e636d |
+| charge into INT at each swap edge | 100 fC | 8.4 | 91.6 | ss_1v60_0C | extracted core, test pairs schematic | CI 52e636d |
+| CLK rise to PHI2 rise | 40 ns | 34.5 | 5.5 | ss_1v60_0C | schematic | CI 52e636d |
+| PHI1 to PHI2 gap | at least 1 ns | 1.76 | 0.76 | ff_2v00_85C | schematic | CI 52e636d |
+| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 52e636d |
+| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 52e636d |
+| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 52e636d |
+| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 52e636d |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -0.47, -1.07, 0.53, 1.04 | 0.93 | tt_1v80_27C | extracted core, test pairs schematic | CI 52e636d |
+| the same | within 2 counts of 256 | -0.70, -1.19, 0.51, 0.97 | 0.81 | ss_1v60_0C | the same | CI 52e636d |
+| the same | within 2 counts of 256 | -0.56, 1.10, 0.94, 1.42 | 0.58 | ff_2v00_85C | the same | CI 52e636d |
+| the same, 200 samples at each process | within 2 counts of 256 | -0.53, -1.10, 0.60, 1.08 (tt); -0.76, -1.21, 0.52, 0.98 (ss); -0.49, 1.19, 0.96, 1.46 (ff) | 0.54 | tt, ss, ff | the same | make mismatch 1f1eae8 |
+| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | CI 52e636d |
+| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30701 | 0.0043 | tt_1v80_27C | model | CI 52e636d |
+| dead band, widest flat of a noiseless model ramp across D = 0 (stretch) | 0.01 % of x | 0.010 | 0 | tt_1v80_27C | model | CI 52e636d |
+
+### Mismatch
+
+The zero-procedure rows at 200 fixed-seed samples a process (make mismatch 1f1eae8), in counts of
+256. The nominal die is the same reading with the mismatch off; the sigma at the tester is that of
+the residue at 1.8 V and 27 C at the same x, and the drift is the reading less that residue. The
+row figure is signoff's 3 sigma about the mean. The README has the whole tables, offsets included.
+
+| process | reading | nominal die | sigma | sigma at the tester | sigma of the drift | nominal + 3 sigma | row figure |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 1.6 V, 0 C, x = 0 | -0.256 | 0.089 | 0.002 | 0.090 | 0.524 | -0.53 |
+| tt_1v80_27C | 1.6 V, 0 C, x = -5% | -0.066 | 0.336 | 0.277 | 0.095 | 1.074 | -1.10 |
+| tt_1v80_27C | 2.0 V, 85 C, x = 0 | 0.188 | 0.134 | 0.002 | 0.134 | 0.590 | 0.60 |
+| tt_1v80_27C | 2.0 V, 85 C, x = -5% | 0.405 | 0.229 | 0.277 | 0.143 | 1.093 | 1.08 |
+| ss_1v60_0C | 1.6 V, 0 C, x = 0 | -0.414 | 0.114 | 0.049 | 0.098 | 0.756 | -0.76 |
+| ss_1v60_0C | 1.6 V, 0 C, x = -5% | -0.209 | 0.326 | 0.267 | 0.103 | 1.188 | -1.21 |
+| ss_1v60_0C | 2.0 V, 85 C, x = 0 | 0.121 | 0.130 | 0.049 | 0.118 | 0.511 | 0.52 |
+| ss_1v60_0C | 2.0 V, 85 C, x = -5% | 0.312 | 0.225 | 0.267 | 0.126 | 0.985 | 0.98 |
+| ff_2v00_85C | 1.6 V, 0 C, x = 0 | -0.095 | 0.128 | 0.092 | 0.098 | 0.480 | -0.49 |
+| ff_2v00_85C | 1.6 V, 0 C, x = -5% | 0.108 | 0.374 | 0.312 | 0.105 | 1.231 | 1.19 |
+| ff_2v00_85C | 2.0 V, 85 C, x = 0 | 0.344 | 0.206 | 0.092 | 0.174 | 0.963 | 0.96 |
+| ff_2v00_85C | 2.0 V, 85 C, x = -5% | 0.637 | 0.281 | 0.312 | 0.184 | 1.480 | 1.46 |
+
+The target for the nominal die plus 3 sigma is 1.5 counts at every process, and the limit of each
+row 2.
 
 ## Supply current and area
 
-The supply current is 44.64 uA at tt_1v80_27C and x = -5% (CI 5a75e37). It includes the sensor and
+The supply current is 44.66 uA at tt_1v80_27C and x = -5% (CI 52e636d). It includes the sensor and
 reference excitation of 21.9 uA and the 1 uA bias current, which all hang from VDD. The counter is
-cosimulated and draws nothing in that run. The counter's flow puts its own current at 3.91 uA
-(7.03 uW at 1.8 V, 1 MHz, BIT toggling every cycle, RST and TEST static; typical Liberty
-tt_025C_1v80, routed, CI 5a75e37), so the channel with its counter takes about 48.5 uA, against
+cosimulated and draws nothing in that run. The counter's flow puts its own current at 4.07 uA
+(7.32 uW at 1.8 V, 1 MHz, BIT toggling every cycle, RST and TEST static; typical Liberty
+tt_025C_1v80, routed, CI 52e636d), so the channel with its counter takes about 48.7 uA, against
 55 uA.
 
 | block | area | source |
 |---|---|---|
-| input core (buffer and mirror bank) | 155,075 um2 | drawn layout, layout/core.tcl |
+| input core (buffer and mirror bank) | 163,146 um2 (376.26 x 433.60 um) | drawn layout, layout/core.tcl |
 | window counter | 81 x 81 um die, 345 cells | routed by the stock flow, counter ec31191 |
 | integrator | 2,484 um2 of devices (5 pF MIM 2,478) | sum of W x L of the netlist, not drawn |
 | comparator | 969 um2 of devices | sum of W x L of the netlist, not drawn |
@@ -216,36 +251,36 @@ The bench then runs the model with its noise off and four transistor segments of
 reset, at x = -5%, 0 and +5%, where R_IN, COPY_GAIN and FLIP are fitted, and at +10%, off the fit
 points and inside the usable range. Each density is the count plus the integrator residue.
 
-The parameters fitted at tt_1v80_27C (model bench of CI 5a75e37):
+The parameters fitted at tt_1v80_27C (model bench of CI 52e636d):
 
 | parameter | value | from |
 |---|---|---|
 | VDD - V0, both inputs | 203.2 mV | DC of core and test pairs |
-| R_IN, follower input resistance | 4.06 ohm | the same, x = -5% against +5% |
+| R_IN, follower input resistance | 4.09 ohm | the same, x = -5% against +5% |
 | R_SELECT, select switch | 7.35 ohm | the same |
-| COPY_GAIN | 0.99949 | the same |
-| FLIP | 0.99984 | the same |
-| SINK_RATIO, 8 Ir / Iref | 0.99989 | the same, sink on INT at VREF |
-| SOURCE_RATIO | 0.99970 | the same, source on INT at VREF |
-| G_SINK, G_SOURCE, G_OUT | 0.56, 0.12 and 5.30 nS | the same, INT at VREF -+ 0.25 V |
-| zero pair, each side with its switch | 19,951.7 ohm | the same |
+| COPY_GAIN | 0.99942 | the same |
+| FLIP | 0.99987 | the same |
+| SINK_RATIO, 8 Ir / Iref | 1.00055 | the same, sink on INT at VREF |
+| SOURCE_RATIO | 1.00038 | the same, source on INT at VREF |
+| G_SINK, G_SOURCE, G_OUT | 0.56, 0.08 and 4.12 nS | the same, INT at VREF -+ 0.25 V |
+| zero pair, each side with its switch | 19,951.8 ohm | the same |
 | gain pair, sensor and reference side | 20,749.5 and 19,951.8 ohm | the same |
 | VREF, VRST | 0.9000 and 0.8979 V | the same |
-| C_INT | 5.328 pF | AC of INT with integrator, core, comparator and wire load |
-| Q_TRANSITION | +0.130 fC a bit change | kickback bench |
-| noise floor | 4.07e-23 A2/Hz (6.4 pA/rtHz) | .noise of core, sink and source on INT averaged |
+| C_INT | 5.348 pF | AC of INT with integrator, core, comparator and wire load |
+| Q_TRANSITION | -0.665 fC a bit change | kickback bench |
+| noise floor | 4.06e-23 A2/Hz (6.4 pA/rtHz) | .noise of core, sink and source on INT averaged |
 | 1/f noise | 1.74e-20 A2, corner at 430 Hz | the same, fitted from 1 Hz to 10 kHz |
 
 | x | model (counts of 256) | transistors (counts of 256) | difference |
 |---|---|---|---|
-| -5% | -107.913 | -107.785 | 0.128 |
-| 0 | -0.426 | -0.670 | 0.244 |
-| +5% | 97.004 | 96.995 | 0.009 |
-| +10% | 185.488 | 185.428 | 0.060 |
+| -5% | -107.890 | -107.568 | 0.322 |
+| 0 | -0.498 | -0.592 | 0.094 |
+| +5% | 96.917 | 97.003 | 0.086 |
+| +10% | 185.403 | 185.379 | 0.024 |
 
 These densities are raw, with no zero correction, and both start from the same reset (model bench
-of CI 5a75e37). The largest difference, 0.24 count at x = 0, is the agreement figure. Before the
-clock generator's change for the 1 ns gap, Q_TRANSITION was -0.386 fC (make model ec31191).
+of CI 52e636d). The largest difference, 0.32 count at x = -5%, is the agreement figure; the model
+leaves out the charge that the steered DAC nodes take from INT, which is largest there.
 
 The transistor bench takes its packet from the INT steps 60 ns after each CLK rise, which catch
 the first 20 ns of the next bit's current and the charge of each steering change. It therefore
@@ -264,10 +299,11 @@ ec31191):
 
 The model_window bench also ramps the noiseless model across D = 0 in steps of 0.001% of x, one
 8192-cycle window a step, and prints the widest span over which the code does not move. It reads
-0.013% of x (CI 5a75e37), from +0.010% to +0.022% of x, against the stretch target of 0.01%. The
-conductance at INT (G_OUT plus the mean of G_SINK and G_SOURCE, 5.6 nS, against 5.33 pF) leaks 1.06e-3 of INT's
-offset a period, and a first-order loop with that leak locks its pattern over about +-0.0066% of
-x around D = 0.
+0.010% of x (CI 52e636d), code 0 from +0.016% to +0.025% of x, at the stretch target of 0.01%. The
+conductance at INT (G_OUT plus the mean of G_SINK and G_SOURCE, 4.4 nS, against 5.35 pF) leaks
+8.3e-4 of INT's offset a period, and a first-order loop with that leak locks its pattern over
+about +-0.005% of x around D = 0. It read 0.013% with 5.6 nS before the swap switches went under
+the cascodes.
 
 ### Not modelled
 
@@ -280,7 +316,11 @@ The model leaves out the following. Each was checked against model/woomet_model.
 - The leakage of the reset switch at INT. The integrator fit reads capacitance only.
 - The supply and temperature dependence of the core. Every core parameter is fixed at the fit
   corner, and VDD and temperature reach only the external sensor and reference.
-- Mismatch. The model is the nominal die.
+- Mismatch, and with it the swap of the matched pairs, which the model's counter drives to no
+  circuit. The model is the nominal die, whose two phases balance alike.
+- The charge of each swap edge into INT, at most a few fC (row `swap_charge`).
+- The charge that a steered DAC half's output node takes from INT as it follows INT, which
+  depends on where INT swings (doc/failures.rst, "x = -5% short at tt").
 - The sensor's own 1/f noise. The bench resistors carry thermal noise only, and the core's noise is
   the .noise spectrum at x = 0 with INT held at VREF, white above 10 kHz and without 1/f below
   0.1 Hz. The integrator, comparator and clock generator add none.
@@ -299,16 +339,17 @@ The model leaves out the following. Each was checked against model/woomet_model.
 The counter (rtl/window_counter.sv) samples BIT on each CLK rise and counts N1 - N0 over 8192
 cycles. RST clears it, and the first window opens on the first rise after RST falls. The TEST pins
 pass a two-stage synchroniser with no reset, and a change restarts the window and withholds VALID
-for one window.
+for one window. Its SWAP output is low for the first half of each window and high for the second,
+moving on the CLK fall, and drives the swap switches of the input core.
 
 | figure | value | run |
 |---|---|---|
-| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, and in model cases at 256 and 8192 | CI 5a75e37 |
-| reset test | 0 unknown outputs after reset, on the RTL and on a Yosys gate netlist | counter ec31191 |
-| flow | stock OpenROAD flow, sky130hd, 1 us clock; 345 cells, 51 flip-flops | counter ec31191 |
-| setup slack | 496.3 ns at ss_n40C_1v60 with a 5% derate | counter ec31191 |
-| hold slack | 0.19 ns at ff_n40C_1v95 with a 5% derate | counter ec31191 |
-| violations | 0 (routing DRC, KLayout DRC, antenna, slew, capacitance, fanout, placement) | counter ec31191 |
+| counter bench | 0 failures in RTL cases at windows of 16, 64, 260, 1024 and 8192, with RST and each TEST pin toggled mid-window, SWAP checked after every CLK fall and its phases counted in every window, and in model cases at 256 and 8192 | CI 52e636d |
+| reset test | 0 unknown outputs after reset, SWAP included, on the RTL and on a Yosys gate netlist | CI 52e636d |
+| flow | stock OpenROAD flow, sky130hd, 1 us clock | CI 52e636d |
+| setup slack | 96.3 ns at ss_n40C_1v60 with a 5% derate, on SWAP, which must reach the core within 100 ns of the CLK fall | CI 52e636d |
+| hold slack | 0.19 ns at ff_n40C_1v95 with a 5% derate | CI 52e636d |
+| violations | 0 (routing DRC, KLayout DRC, antenna, slew, capacitance, fanout, placement) | CI 52e636d |
 
 The flow's `make lvs` fails as installed, so the routed counter has no LVS.
 
@@ -354,9 +395,8 @@ Every row of the specification is met. These items stay open in signoff/pending:
 
 | item | best figure | aim |
 |---|---|---|
-| model_dead_band | 0.013 % of x, widest flat of the noiseless model ramp (CI 5a75e37) | 0.01 % of x |
-| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.32 to 1.61 s under CI's load (CI 5a75e37) | 0.4 s |
-| input_node_rc | 0.0065 mV and 71.2 deg with wire resistance (make core 13a268c), outside CI | in CI |
+| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.48 to 1.68 s under CI's load (CI 52e636d) | 0.4 s |
+| input_node_rc | 0.0065 mV and 71.2 deg with wire resistance on the core before its swap switches (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
-| review_D1, review_D9, review_D16 | the stored zero at the ss and ff processes, the shortfall at x = -5%, and the split of the residue into nominal and sigma | next stage of the core |
+| segment_int_sample | INT is read 35 ns after the DAC switches: packet 2 to 8% low, about 0.1 count of window-end error on 128-cycle segments | INT read before the switching |
 | review_D14, review_D15 | the planted slips and the resistance extraction of blocks not yet drawn | every block drawn |
