@@ -187,7 +187,7 @@ Residue of the stored zero at the slow and fast processes
      the external sensor is not, so the zero is stored at a current 14% away from the sensor's.
      The IB sinks carry a fixed current and 2.4 counts each of the stored zero, so their share
      scales with 1/I. At ff the flip cascodes add as much, because the flip sat only 60 mV above
-     saturation there.
+     saturation at that process.
    - The drift to 85 C was 0.47 to 0.54 count sigma at every process: the shunt and copy units
      (0.19 each) and the flip pair (0.15 each), whose offsets in the stored zero shrink by 12 to 14%
      as gm/I falls.
@@ -195,7 +195,8 @@ Residue of the stored zero at the slow and fast processes
 
    First attempt: each of the five 1:1 pairs (sensor and reference shunt with its copy, the flip,
    the IB sinks and the Ir flip) swapped between two phases of every window, with the switches at
-   the cascode drains, so that the cascodes swapped too. On the schematic the split fell to 0.12 to
+   the cascode drains, so that the cascodes swapped too (the Ir flip's under its cascodes, to keep
+   ISRC short). On the schematic the split fell to 0.12 to
    0.15 count sigma at x = 0 and 0.22 to 0.34 at x = -5% (ff). On the extraction each swap edge
    put -170 and -265 fC into INT at ss_1v60_0C and +267 fC at ff_2v00_85C (``swap_charge``),
    because the switched nodes (76 to 95 fF each) moved between XS, FD and INT. On 128-cycle
@@ -206,8 +207,8 @@ Residue of the stored zero at the slow and fast processes
    Second attempt, kept: the switches sit under the cascodes, between each bottom device and the
    cascode sources, where both sides of a switch are at one voltage; SWAP moves on the CLK fall,
    half a period from the decisions; and RCP is 591 um (from 430), which puts the pfet drains
-   near VDD - 0.27 V and the flip 0.13 V above saturation at ff, so the unswapped flip cascodes
-   no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C, extracted). The
+   near VDD - 0.27 V and the flip 0.13 V above saturation at the ff process, so the unswapped
+   flip cascodes no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C, extracted). The
    rows read -0.47, -1.07, 0.53 and 1.04 at tt, -0.70, -1.19, 0.51 and 0.97 at ss and -0.56,
    1.10, 0.94 and 1.42 at ff (30 samples, extracted core, CI of commit 52e636d), and within 1.46
    at 200 samples (``make mismatch`` on commit 1f1eae8); the offset sigma fell from 0.34 to 0.09 to
