@@ -206,12 +206,12 @@ Residue of the stored zero at the slow and fast processes
 
    Second attempt, kept: the switches sit under the cascodes, between each bottom device and the
    cascode sources, where both sides of a switch are at one voltage; SWAP moves on the CLK fall,
-   half a period from the decisions; and RCP is 591 um (from 430), which puts the pfet drains
-   near VDD - 0.27 V and the flip 0.13 V above saturation at the ff process, so the unswapped
-   flip cascodes no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C,
-   extracted). The rows read -0.47, -1.07, 0.53 and 1.04 at tt, -0.70, -1.19, 0.51 and 0.97 at ss and -0.56,
-   1.10, 0.94 and 1.42 at ff (30 samples, extracted core, CI of commit 52e636d), and within 1.46
-   at 200 samples (``make mismatch`` on commit 1f1eae8); the offset sigma fell from 0.34 to 0.09 to
+   half a period from the decisions; and RCP is 591 um (from 430), which puts the pfet drains near
+   VDD - 0.27 V and the flip 0.13 V above saturation at the ff process, so the unswapped flip
+   cascodes no longer matter. A swap edge now puts at most 8.4 fC into INT (ss_1v60_0C, extracted).
+   The rows read -0.47, -1.07, 0.53 and 1.04 at tt, -0.70, -1.19, 0.51 and 0.97 at ss and -0.56,
+   1.10, 0.94 and 1.42 at ff (30 samples, extracted core, CI of commit 52e636d), and within 1.46 at
+   200 samples (``make mismatch`` on commit 1f1eae8); the offset sigma fell from 0.34 to 0.09 to
    0.11% of x.
 
    Rejected: the four Ir copy devices (MIS1, MIR1, MIS2, MIR2) as two units in series by two in
