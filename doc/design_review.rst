@@ -304,7 +304,8 @@ signoff/pending.
        no more simulations run than cores. Reset of 30 us, shown sufficient by a start-up run
        (doc/failures.rst).
      - ``.ci/run`` prints CPU and wall time: 27 min and 145 CPU-minutes on 8 cores (clean clone
-       of commit 52e636d), and about 81 min on 2 cores as an estimate; README. Built.
+       of commit 52e636d), but 30 min and 161 in a second run of the same work (commit 4fa71ff),
+       listed as ``ci_cpu_time``; about 81 to 89 min on 2 cores as an estimate; README. Built.
    * - D5
      - The model was compared with the transistors only at its own fit points, with noise on the
        model side only.

@@ -428,6 +428,13 @@ The whole `.ci/run` in a clean clone of commit 52e636d took 27 minutes of wall t
 lets each command bench start two ngspice processes, so no more simulations run than cores; at
 most 8 ngspice processes ran at once (counted every 2 s).
 
+A second clean-clone run, of commit 4fa71ff, which changes only documents and the reasons in
+`signoff/pending`, ended in SIGNOFF PASS on both configurations as well, with every figure the
+same, but took 30 minutes and 161 CPU-minutes: its segments cost 1.62 to 2.00 s of CPU a cycle
+against 1.48 to 1.68 for the same work, 114.5 transient CPU-minutes against 101.9. The aim of 150
+is therefore not met with margin, and `ci_cpu_time` is listed in `signoff/pending` with both runs.
+On 2 cores the slower run would take about 89 minutes by the estimate below.
+
 The run of commit 1f1eae8, the same design with 130-cycle ripple segments, took 28 minutes and
 155 CPU-minutes: the swap had added 24 switches and 4 inverters to every channel cycle and the
 zero procedure and offset rows had gone to three processes. The ripple segments are now 70 cycles,

@@ -398,5 +398,6 @@ Every row of the specification is met. These items stay open in signoff/pending:
 | cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.48 to 1.68 s under CI's load (CI 52e636d) | 0.4 s |
 | input_node_rc | 0.0065 mV and 71.2 deg with wire resistance on the core before its swap switches (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
+| ci_cpu_time | 145 and 161 CPU-minutes, 27 and 30 min, in two clean-clone runs of the same work (CI 52e636d, CI 4fa71ff) | 150 CPU-minutes and 30 min on 8 cores |
 | segment_int_sample | INT is read 35 ns after the DAC switches: packet 2 to 8% low, about 0.1 count of window-end error on 128-cycle segments | INT read before the switching |
 | review_D14, review_D15 | the planted slips and the resistance extraction of blocks not yet drawn | every block drawn |
