@@ -2,12 +2,13 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import decks  # noqa: E402
 import density  # noqa: E402
+from zero_procedure import BenchError, number  # noqa: E402
+import zero_procedure  # noqa: E402
 
 TEMPLATE = os.path.join(decks.ROOT, "benches", "int_balance.spice")
 COUNTS = 256
@@ -25,25 +26,12 @@ READINGS = [
 ]
 SENSORS = ("minus", "middle", "plus")
 CELLS = (("core", "integrator", "test_pairs"), ("input_buffer", "mirror_bank", "integrator", "test_pairs"))
-IR_RANGE = (0.5e-6, 2.5e-6)  # half the sink-to-source step, outside which the operating point is broken
 SLOPE_SPAN = 0.1  # V either side of VREF for the slopes, printed per 100 mV and in nS
 
-VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SETTINGS = ("supply", "temperature", "sensor_x", "vref", "vrst", "sensor_resistance", "reference_resistance",
             "test_zero_level", "test_gain_level")
 POINT = ("point_offset", "point_vref", "point_sink", "point_source", "point_dumped", "point_integrator",
          "point_vrst")
-
-
-class BenchError(Exception):
-    pass
-
-
-def number(text, what):
-    try:
-        return density.number(text, what)
-    except density.RunError as error:
-        raise BenchError(str(error))
 
 
 # LOG OF A SWEEP
@@ -56,7 +44,7 @@ def read_log(lines):
         raise BenchError(str(error))
     settings, points, current = {}, [], {}
     for line in lines:
-        match = VALUE_LINE.match(line)
+        match = zero_procedure.LOG_VALUE.match(line)
         if not match:
             continue
         name, value = match.group(1), number(match.group(2), match.group(1))
@@ -101,12 +89,11 @@ def check_settings(settings, parameters, vdd, temp):
 
 # FIGURES
 def balance(point):
-    """Density at which the sink and source charges cancel the net current into INT."""
-    step = point["source"] - point["sink"]
-    if not IR_RANGE[0] <= 0.5 * step <= IR_RANGE[1]:
-        raise BenchError(f"at {point['offset']:+.3f} V sink {point['sink']:.4g} A and source "
-                         f"{point['source']:.4g} A give Ir = {0.5 * step:.4g} A")
-    return (point["sink"] + point["source"]) / step
+    """The DAC balance of the zero procedure at one INT level."""
+    try:
+        return zero_procedure.balance(point["sink"], point["source"])
+    except BenchError as error:
+        raise BenchError(f"at {point['offset']:+.3f} V: {error}")
 
 
 def nearest(points, offset):
