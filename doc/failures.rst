@@ -230,6 +230,14 @@ Flip probe of core_dc at the old length
    fingers, so the row judged another device. They now match the flip, and the row reads 0.0027,
    0.0054 and 0.0009% at tt, ss and ff on the schematic of the swapped core.
 
+CI over its CPU budget with the swapped core
+   The clean-clone CI of commit 1f1eae8 took 28 minutes and 155 CPU-minutes against 150. The 24
+   switches and 4 inverters of the swap moved a channel cycle from 1.32 to 1.61 s of CPU (commit
+   5a75e37) to 1.45 to 1.65, and the zero procedure and offset rows went to three processes. The ripple
+   segments went from 130 cycles to 70, still whole ripple periods, and the run of commit 52e636d
+   took 145 CPU-minutes with the count shifts within 0.036 count of the 130-cycle ones. A second
+   run of the same work took 161 CPU-minutes on a slower machine, so ``ci_cpu_time`` is pending.
+
 Sensor selection
 ----------------
 
@@ -423,3 +431,11 @@ Reset shorter than the TEST synchroniser
    power-up. The TEST synchroniser has no reset, so its three stages must be clocked before a
    change can be judged. RST must span three CLK rises, or follow three free-running ones; the
    reset test and the datasheet hold to that, and the RTL is unchanged.
+
+SWAP timed against the CLK rise
+   Once SWAP left its flip-flop on the CLK fall, the flow read a setup slack of -3.05 ns: the
+   constraint of every output, 500 ns after the rise for CODE and VALID read on the fall, left SWAP
+   no time after its own edge. SWAP now has its own output delay of 400 ns, 100 ns after the fall
+   for the core's switches to settle before the next rise, and the flow reads 96.3 ns of setup
+   slack (CI of commit 1f1eae8).
+
