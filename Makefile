@@ -72,16 +72,18 @@ counter_flow:
 	bash flow/counter_flow.sh
 
 # LAYOUT
-# The channel benches run on the core's extracted capacitance, with parallel units merged.
-layout: build/layout/core.gds build/layout/core_merged.spice
+# Every drawn block: its GDS from its Magic script, then its capacitance extraction with the parallel
+# units merged, which the channel benches run on. One Magic or signoff job at a time.
+DRAWN := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(addprefix build/layout/,$(addsuffix _merged.spice,$(DRAWN)))
 
-build/layout/core.gds: layout/core.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	@test -s $@
 
-build/layout/core_merged.spice: build/layout/core.gds build/netlist/core.spice layout/merge_parallel.py
-	signoff extract signoff/core.toml core --to build/layout
-	$(PYTHON) layout/merge_parallel.py build/layout/core.spice $@
+build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_parallel.py runs/layout.toml
+	signoff extract runs/layout.toml $* --to build/layout
+	$(PYTHON) layout/merge_parallel.py build/layout/$*.spice $@
 
 # PICTURES
 # The layout and schematic pictures of the README and the datasheet, committed with their
