@@ -99,8 +99,8 @@ PNG_SIZE_integrator := 1400 500
 PNG_SIZE_test_pairs := 3000 2000
 SCHEMATIC_PNGS := $(addprefix doc/schematic_,$(addsuffix .png,$(CELLS)))
 
-png: build/layout/core.gds layout/core_png.py $(SCHEMATIC_PNGS)
-	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -r layout/core_png.py
+png: build/layout/core.gds layout/png.py $(SCHEMATIC_PNGS)
+	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -rd SIZE=700x900 -r layout/png.py
 
 doc/schematic_%.png: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(XSCHEM_HOME)

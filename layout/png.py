@@ -2,7 +2,7 @@ import os
 
 import pya
 
-# GDS and PNG come from klayout -rd
+# GDS, PNG and the picture's SIZE ("700x900") come from klayout -rd
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout")
 
 view = pya.LayoutView()
@@ -13,4 +13,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 700, 900)
+width, height = (int(value) for value in SIZE.split("x"))
+view.save_image(PNG, width, height)
