@@ -82,19 +82,49 @@ def deck_text(header, netlist, conditions, parameters):
 # Each half of the DAC in turn, as the control sources of the template
 SINKING = (("vdsnk", 1), ("vdsnkb", 0), ("vdsrc", 0), ("vdsrcb", 1))
 SOURCING = (("vdsnk", 0), ("vdsnkb", 1), ("vdsrc", 1), ("vdsrcb", 0))
-DRAWS = """* Threshold shifts of the select switches and body resistance of units in each string. They come
-* from test_pairs because the devices of the drawn core are renumbered in its extracted netlist.
-let draw_select_sense = @m.xpairs.xmsense.msky130_fd_pr__pfet_01v8_hvt[delvto]
-let draw_select_reference = @m.xpairs.xmref.msky130_fd_pr__pfet_01v8_hvt[delvto]
-let draw_zero_a = @r.xpairs.xrza1.rbody[resistance]
-let draw_zero_b = @r.xpairs.xrzb25.rbody[resistance]
-let draw_gain_sense = @r.xpairs.xrgs13.rbody[resistance]
-let draw_gain_reference = @r.xpairs.xrgr13.rbody[resistance]
-print draw_select_sense draw_select_reference draw_zero_a draw_zero_b draw_gain_sense draw_gain_reference
-"""
+# Threshold shifts of the first select switches and body resistance of the first string units of
+# test_pairs, to show that every deck of a sample draws the same die. They are found in signoff's
+# netlist, because a drawn block's devices are renumbered in its extraction.
+DRAWN_SWITCHES = 2
+DRAWN_RESISTORS = 4
 
 
-def control_text(conditions, readings):
+def draw_lines(netlist):
+    """print lines of the mismatch draws of test_pairs' first switches and resistors"""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the cells: {error}")
+    switches, resistors, inside = [], [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "test_pairs"
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not fields[0].lower().startswith("x"):
+            continue
+        model = next((field for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")), "")
+        name = fields[0].lower()
+        if model.lower() == "sky130_fd_pr__pfet_01v8_hvt" and len(switches) < DRAWN_SWITCHES:
+            switches.append(f"@m.xpairs.{name}.m{model.lower()}[delvto]")
+        elif model.lower() == "sky130_fd_pr__res_high_po" and len(resistors) < DRAWN_RESISTORS:
+            resistors.append(f"@r.xpairs.{name}.rbody[resistance]")
+    if len(switches) < DRAWN_SWITCHES or len(resistors) < DRAWN_RESISTORS:
+        raise BenchError(f"test_pairs in {netlist} holds {len(switches)} select switches and "
+                         f"{len(resistors)} string units, too few to show its draws")
+    names = [f"draw_switch_{index}" for index in range(1, DRAWN_SWITCHES + 1)]
+    names += [f"draw_resistor_{index}" for index in range(1, DRAWN_RESISTORS + 1)]
+    lines = [f"let {name} = {probe}" for name, probe in zip(names, switches + resistors)]
+    return lines + ["print " + " ".join(names)]
+
+
+def control_text(conditions, readings, draws):
     """Every reading of one supply and temperature, this die first and then the nominal one."""
     vdd = conditions[0]
 
@@ -121,7 +151,7 @@ def control_text(conditions, readings):
                       "let sensor_resistance = (v(vdd) - v(sense)) / @rsensor[i]",
                       "let reference_resistance = (v(vdd) - v(ref)) / @rreference[i]",
                       "print sensor_resistance reference_resistance"]
-            lines += DRAWS.splitlines()
+            lines += draws
         lines += dac(SOURCING) + ["op", f"let {prefix}source_current = i(eint)", f"print {prefix}source_current"]
         if not prefix:
             lines += [f"alter vswap dc={vdd}", "op", "let source_current_second = i(eint)",
@@ -146,7 +176,7 @@ def group_deck(header, netlist, conditions, readings):
     text = deck_text(header, netlist, conditions, {})
     if not text.endswith(".end\n"):
         raise BenchError("the assembled deck has no .end")
-    return text[:-len(".end\n")] + control_text(conditions, readings) + ".end\n"
+    return text[:-len(".end\n")] + control_text(conditions, readings, draw_lines(netlist)) + ".end\n"
 
 
 def run_deck(folder, text):

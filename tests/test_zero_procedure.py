@@ -212,13 +212,29 @@ def test_missing_nominal_current_fails():
 
 
 def test_control_covers_both_phases_and_the_nominal_die():
-    text = bench.control_text(bench.HOT, [("hot_zero", {"x": 0.0}), ("hot_minus", {"x": -0.05})])
+    text = bench.control_text(bench.HOT, [("hot_zero", {"x": 0.0}), ("hot_minus", {"x": -0.05})],
+                              ["print draw_switch_1"])
     lines = text.splitlines()
     assert lines.count("alterparam MC_MM_SWITCH=0") == 1 and lines.count("reset") == 1
     reset = lines.index("reset")
     assert lines.index('echo "reading hot_minus"') < reset < lines.index('echo "nominal hot_zero"')
     assert "alter rsensor = 19000.0" in lines[:reset] and "alter rsensor = 19000.0" in lines[reset:]
     assert lines.count("alter vswap dc=2.0") == 2 and lines.count("op") == 12
+
+
+# MISMATCH DRAWS
+def test_draws_found_in_an_extracted_test_pairs():
+    lines = bench.draw_lines(os.path.join(CASES, "draws_extracted.spice"))
+    assert lines[0] == "let draw_switch_1 = @m.xpairs.x3.msky130_fd_pr__pfet_01v8_hvt[delvto]"
+    assert lines[1] == "let draw_switch_2 = @m.xpairs.x7.msky130_fd_pr__pfet_01v8_hvt[delvto]"
+    assert lines[2] == "let draw_resistor_1 = @r.xpairs.x0.rbody[resistance]"
+    assert lines[-1].split()[1:] == ["draw_switch_1", "draw_switch_2", "draw_resistor_1",
+                                     "draw_resistor_2", "draw_resistor_3", "draw_resistor_4"]
+
+
+def test_draws_fail_without_test_pairs():
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.draw_lines(os.path.join(CASES, "merge_units.spice"))
 
 
 # RECORDED READINGS
