@@ -101,9 +101,7 @@ set mos_devices {
     MDP1   p015x2  SWAPN SWAP   VDD
     MDP2   p015x2  SWAPP SWAPN  VDD
 }
-foreach {name unit drain gate source} $mos_devices {
-    set ::device($name) [list $unit $drain $gate $source]
-}
+define_devices $mos_devices
 
 # Resistor chains: unit, segments, first end, last end. A chain split in two halves shares a
 # net that only the channel below it carries.

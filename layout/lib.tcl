@@ -113,28 +113,54 @@ proc build_units {prefix mos_units res_units} {
     }
 
     foreach {unit length} $res_units {
-        set cell ${prefix}_$unit
-        load $cell -silent
-        set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-            [list w 0.35 l $length nx 1 m 1 guard 0]]
-        sky130::sky130_fd_pr__res_high_po_0p35_draw $params
-        save $cell
-        set rects [mag_rects $cell]
-        set all {}
-        dict for {layer list} $rects {
-            if {$layer ne "checkpaint"} {lappend all {*}$list}
-        }
-        set top {}; set bottom {}
-        foreach r [dict get $rects metal1] {
-            if {[lindex $r 1] > 0} {lappend top $r} else {lappend bottom $r}
-        }
-        set ::geom($unit,cell) $cell
-        set ::geom($unit,kind) res
-        set ::geom($unit,box) [bound $all]
-        set ::geom($unit,top) [bound $top]
-        set ::geom($unit,bottom) [bound $bottom]
-        # 0.48 um between bodies, the generator's own spacing
-        set ::geom($unit,pitch) [expr {[lindex $::geom($unit,box) 2] - [lindex $::geom($unit,box) 0] + 0.48}]
+        build_resistor $prefix $unit $length
+    }
+}
+
+# One straight res_high_po segment of the kit's width given (0.35 or 5.73 um).
+proc build_resistor {prefix unit length {width 0.35}} {
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    set cell ${prefix}_$unit
+    load $cell -silent
+    set params [dict merge [${generator}_defaults] [list w $width l $length nx 1 m 1 guard 0]]
+    ${generator}_draw $params
+    save $cell
+    set rects [mag_rects $cell]
+    set all {}
+    dict for {layer list} $rects {
+        if {$layer ne "checkpaint"} {lappend all {*}$list}
+    }
+    set top {}; set bottom {}
+    foreach r [dict get $rects metal1] {
+        if {[lindex $r 1] > 0} {lappend top $r} else {lappend bottom $r}
+    }
+    set ::geom($unit,cell) $cell
+    set ::geom($unit,kind) res
+    set ::geom($unit,box) [bound $all]
+    set ::geom($unit,top) [bound $top]
+    set ::geom($unit,bottom) [bound $bottom]
+    # 0.48 um between bodies, the generator's own spacing
+    set ::geom($unit,pitch) [expr {[lindex $::geom($unit,box) 2] - [lindex $::geom($unit,box) 0] + 0.48}]
+}
+
+# One square MIM unit, its top-plate contact and bottom plate recorded.
+proc build_mim {prefix unit side} {
+    set cell ${prefix}_$unit
+    load $cell -silent
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side nx 1 ny 1]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    save $cell
+    set rects [mag_rects $cell]
+    set ::geom($unit,cell) $cell
+    set ::geom($unit,top) [bound [dict get $rects mimcapcontact]]
+    set ::geom($unit,bottom) [bound [dict get $rects metal3]]
+}
+
+# Devices as name, unit, drain, gate, source, for draw_row.
+proc define_devices {list} {
+    foreach {name unit drain gate source} $list {
+        set ::device($name) [list $unit $drain $gate $source]
     }
 }
 
