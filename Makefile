@@ -75,7 +75,7 @@ counter_flow:
 # Every drawn block: its GDS from its Magic script, then its capacitance extraction with the parallel
 # units merged, which the channel benches run on. One Magic or signoff job at a time.
 DRAWN := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
-layout: $(addprefix build/layout/,$(addsuffix _merged.spice,$(DRAWN)))
+layout: $(addprefix build/layout/,$(addsuffix _merged.spice,$(DRAWN))) build/layout/floorplan.gds
 
 build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
@@ -85,8 +85,14 @@ build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice layout/mer
 	signoff extract runs/layout.toml $* --to build/layout
 	$(PYTHON) layout/merge_parallel.py build/layout/$*.spice $@
 
+# The blocks placed as on the chip, with their areas and the routes between them.
+build/layout/floorplan.gds: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) layout/floorplan.py \
+		spice/woomet_channel.spice $(NETLISTS)
+	klayout -b -rd GDS_DIR=build/layout -rd NETLIST_DIR=build/netlist -rd CHANNEL=spice/woomet_channel.spice \
+		-rd OUT=$@ -r layout/floorplan.py
+
 # PICTURES
-# The layout and schematic pictures of the README and the datasheet, committed with their
+# The layout, floorplan and schematic pictures of the README and the datasheet, committed with their
 # generators; not part of CI. xschem prints only through an X display, so the schematics are drawn
 # inside Xvfb (Debian's xvfb and xauth), and pngquant (Debian) cuts each to 16 colours to keep it
 # small. Each size keeps the smallest text readable.
@@ -99,8 +105,18 @@ PNG_SIZE_integrator := 1400 500
 PNG_SIZE_test_pairs := 3000 2000
 SCHEMATIC_PNGS := $(addprefix doc/schematic_,$(addsuffix .png,$(CELLS)))
 
-png: build/layout/core.gds layout/png.py $(SCHEMATIC_PNGS)
-	klayout -b -rd GDS=build/layout/core.gds -rd PNG=doc/core_layout.png -rd SIZE=700x900 -r layout/png.py
+LAYOUT_SIZE_core := 700x900
+LAYOUT_SIZE_test_pairs := 700x375
+LAYOUT_SIZE_integrator := 700x310
+LAYOUT_SIZE_comparator := 520x700
+LAYOUT_SIZE_clock_gen := 250x700
+LAYOUT_SIZE_floorplan := 700x680
+LAYOUT_PNGS := $(addprefix doc/,$(addsuffix _layout.png,$(DRAWN) floorplan))
+
+png: $(LAYOUT_PNGS) $(SCHEMATIC_PNGS)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	klayout -b -rd GDS=$< -rd PNG=$@ -rd SIZE=$(LAYOUT_SIZE_$*) -r layout/png.py
 
 doc/schematic_%.png: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(XSCHEM_HOME)
@@ -157,14 +173,19 @@ crossings: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# A configuration without command benches has no bench_jobs and takes one run a core.
+# The configurations of the drawn blocks have no command benches and no bench_jobs. They run side
+# by side, BENCH_JOBS processes each, and print in turn; the channel's configuration runs after them.
+BLOCK_CONFIGS := $(foreach config,$(CONFIGS),$(if $(shell grep -l '^bench_jobs = ' $(config)),,$(config)))
+CHANNEL_CONFIGS := $(filter-out $(BLOCK_CONFIGS),$(CONFIGS))
+
 test: all unit
-	@status=0; for config in $(CONFIGS); do \
-		if grep -q '^bench_jobs = ' $$config; then \
-			signoff run -j $(SIGNOFF_JOBS) -D bench_jobs=$(BENCH_JOBS) $$config || status=1; \
-		else \
-			signoff run -j $(JOBS) $$config || status=1; \
-		fi; \
+	@mkdir -p build/test
+	@status=0; \
+	printf '%s\n' $(BLOCK_CONFIGS) | xargs -P $(SIGNOFF_JOBS) -I{} sh -c \
+		'signoff run -j $(BENCH_JOBS) {} > build/test/$$(basename {} .toml).log 2>&1' || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	for config in $(CHANNEL_CONFIGS); do \
+		signoff run -j $(SIGNOFF_JOBS) -D bench_jobs=$(BENCH_JOBS) $$config || status=1; \
 	done; exit $$status
 
 # MODEL AND PRODUCTION TEST
