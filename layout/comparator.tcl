@@ -71,53 +71,14 @@ set mos_devices {
     MPSRC   p2     DSRC   DSRCB  VDD
     MNSRC   n1     DSRC   DSRCB  VSS
 }
-foreach {name unit drain gate source} $mos_devices {
-    set ::device($name) [list $unit $drain $gate $source]
-}
+define_devices $mos_devices
 
-# The StrongARM's pfets face the nfets upside down, with their gate contacts at the bottom. They
-# are built here like the units, from the same generator with the contact moved.
-proc build_flipped_units {prefix mos_units} {
-    foreach {unit generator width length} $mos_units {
-        set cell ${prefix}_$unit
-        load $cell -silent
-        set params [dict merge [sky130::${generator}_defaults] \
-            [list w $width l $length nf 1 m 1 guard 0 topc 0 botc 1]]
-        sky130::${generator}_draw $params
-        save $cell
-        set rects [mag_rects $cell]
-        set all {}
-        set gate {}
-        dict for {layer list} $rects {
-            if {$layer eq "checkpaint"} continue
-            lappend all {*}$list
-            if {[regexp {^[np]mos} $layer]} {lappend gate {*}$list}
-        }
-        lassign [bound $gate] gx1 gy1 gx2 gy2
-        set pad {}; set drain {}; set source {}
-        foreach r [dict get $rects metal1] {
-            lassign $r a b c d
-            if {$d <= $gy1 + 0.001} {
-                lappend pad $r
-            } elseif {$c <= $gx1 + 0.001} {
-                lappend drain $r
-            } else {
-                lappend source $r
-            }
-        }
-        set ::geom($unit,cell) $cell
-        set ::geom($unit,box) [bound $all]
-        set ::geom($unit,gate) [list $gx1 $gy1 $gx2 $gy2]
-        set ::geom($unit,pad) [bound $pad]
-        set ::geom($unit,drain) [bound $drain]
-        set ::geom($unit,source) [bound $source]
-    }
-}
-build_flipped_units comparator {
+# The StrongARM's pfets face the nfets upside down, with their gate contacts at the bottom.
+build_units comparator {
     fp42   sky130_fd_pr__pfet_01v8  0.42  0.15
     fp84   sky130_fd_pr__pfet_01v8  0.84  0.15
     fp168  sky130_fd_pr__pfet_01v8  1.68  0.15
-}
+} {} bottom
 
 # STRONGARM AND SR LATCH
 # The nfet row lies below and the flipped pfet row above one shared stack of metal1 strips, which

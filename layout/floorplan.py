@@ -6,11 +6,11 @@ import pya
 # klayout -rd
 
 # PLACEMENT
-# Every block has its ports on its top edge. The core sits at the bottom and the other blocks stand
-# in one row above it. The integrator and the comparator come first, over the core's INT and VREF
-# pins, so that INT stays short; the clock generator sits beside the comparator, and the test
-# pairs, whose XS and XR carry DC, come last.
-ROW = ["integrator", "comparator", "clock_gen", "test_pairs"]
+# The core sits at the bottom with its pins on its top edge, INT and VREF at the left end and the
+# DAC controls at the right. The other blocks stand in one row above it: the integrator over INT,
+# then the clock generator and the comparator, whose INP and INM face the core, and the test pairs,
+# whose XS and XR carry DC, last.
+ROW = ["integrator", "clock_gen", "comparator", "test_pairs"]
 SPACING = 20.0  # um of routing channel between blocks
 
 layout = pya.Layout()
@@ -56,6 +56,14 @@ def logical_lines(path):
     return lines
 
 
+# The channel's wire loads, cwire_NAME NET VSS VALUE in fF
+METAL3_FF_PER_UM = 0.087  # 0.4 um metal3 over substrate, Magic's extraction of a 1 mm line
+loads = {}
+for line in logical_lines(CHANNEL):
+    fields = line.split()
+    if len(fields) == 4 and fields[0].lower().startswith("cwire_") and fields[3].endswith("f"):
+        loads[fields[1].upper()] = float(fields[3][:-1])
+
 nets_of = {}
 for line in logical_lines(CHANNEL):
     fields = line.split()
@@ -94,6 +102,7 @@ for net in sorted(labels):
     xs = [point.x for point in places.values()]
     ys = [point.y for point in places.values()]
     length = max(xs) - min(xs) + max(ys) - min(ys)
-    print(f"route {net}: {length:.0f} um between {', '.join(sorted(places))}")
+    print(f"route {net}: {length:.0f} um, {length * METAL3_FF_PER_UM:.0f} fF against the channel's "
+          f"{loads.get(net, 'no')} fF, between {', '.join(sorted(places))}")
 
 layout.write(OUT)

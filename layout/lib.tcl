@@ -74,12 +74,14 @@ proc repeat {count list} {
 # Every matched device is built from single-finger units of one cell, so units of one set
 # differ only in place and wiring. Transistor units are name, generator, width and length;
 # resistor units are name and length of one straight 0.35 um segment.
-proc build_units {prefix mos_units res_units} {
+# A gate contact at the bottom turns a unit to face a row above it upside down.
+proc build_units {prefix mos_units res_units {contact top}} {
+    set top [expr {$contact eq "top"}]
     foreach {unit generator width length} $mos_units {
         set cell ${prefix}_$unit
         load $cell -silent
         set params [dict merge [sky130::${generator}_defaults] \
-            [list w $width l $length nf 1 m 1 guard 0 topc 1 botc 0]]
+            [list w $width l $length nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]]
         sky130::${generator}_draw $params
         save $cell
         set rects [mag_rects $cell]
@@ -94,7 +96,7 @@ proc build_units {prefix mos_units res_units} {
         set pad {}; set drain {}; set source {}
         foreach r [dict get $rects metal1] {
             lassign $r a b c d
-            if {$b >= $gy2 - 0.001} {
+            if {($top && $b >= $gy2 - 0.001) || (!$top && $d <= $gy1 + 0.001)} {
                 lappend pad $r
             } elseif {$c <= $gx1 + 0.001} {
                 lappend drain $r

@@ -20,8 +20,9 @@ xcounter VDD VSS CLK RST BIT TEST_ZERO TEST_GAIN
 + SWAP window_counter_ana
 
 * WIRE LOADS
-* Estimated from the floorplan, one capacitor a net between blocks, so that a block's own
-* can be dropped once its layout is extracted.
+* Routes between the blocks, one capacitor a net; each block's own wiring is in its extraction.
+* These first estimates are kept, because every route of the floorplan (make layout prints them,
+* half perimeter of the pins at 0.087 fF/um of metal3) comes to less.
 cwire_xs XS VSS 100f
 cwire_xr XR VSS 100f
 cwire_int INT VSS 60f
