@@ -110,7 +110,7 @@ LAYOUT_SIZE_test_pairs := 700x375
 LAYOUT_SIZE_integrator := 700x310
 LAYOUT_SIZE_comparator := 520x700
 LAYOUT_SIZE_clock_gen := 250x700
-LAYOUT_SIZE_floorplan := 700x680
+LAYOUT_SIZE_floorplan := 800x560
 LAYOUT_PNGS := $(addprefix doc/,$(addsuffix _layout.png,$(DRAWN) floorplan))
 
 png: $(LAYOUT_PNGS) $(SCHEMATIC_PNGS)

@@ -412,6 +412,58 @@ x = -5% short at tt
    conduct over INT's whole range would cancel the node charge down to the mismatch of the two
    nodes. ``make int_balance`` prints the DC balance against INT's level for the present core.
 
+Drawn blocks
+------------
+
+Evaluate window of the first drawn clock generator
+   The first layout of the clock generator, in rows and a trunk channel like the core's, put 25 to
+   40 fF of wiring on every node of the chain. On its extraction the CLK rise to PHI2 rise read
+   37.2, 56.4 and 27.3 ns at tt, ss and ff, against 24.4, 35.0 and 18.3 ns on the schematic and the
+   limit of 40 ns. The weak DLYB inverter (n 0.42/1, p 0.42/0.5) and the L = 4 feedback stages were
+   the most sensitive: 3 fF on every node of the schematic already gave 40.8 ns at ss. DLYB is now
+   a plain inverter, CDLY grew to 12 x 12 um to keep PHI1 high for twice the comparator's decision,
+   the feedback stages have L = 3, and the block is drawn in one row pair with local wires
+   (62.2 x 26.3 um, 1 to 4 fF a node). The ``clock`` bench on the drawn blocks reads 23.6, 32.0 and
+   18.7 ns and gaps of 2.26, 3.35 and 1.79 ns at tt, ss and ff.
+
+Slow decision of the drawn comparator
+   The first layout reached the SR latch through the trunk channel, so OUTN and OUTP carried
+   12.3 fF of wiring and SETN and SETP 23 fF. The decision (PHI1 rise to QD) took 3.95, 11.17 and
+   2.52 ns at tt, ss and ff on the extraction against 0.91, 2.66 and 0.60 ns on the schematic, and
+   INP coupled 0.76 fF to SETN against nothing to SETP, a bit-dependent charge into INT. The
+   StrongARM, its output inverters and the SR latch now share two mirrored rows with the nets
+   between them on one stack of metal1 strips: OUTN and OUTP carry 7.7 fF, SETN and SETP 3.2 fF,
+   INP's coupling to OUTN and OUTP differs by 0.015 fF and to SETN is 0.002 fF. The decision takes
+   2.54, 7.37 and 1.68 ns, still 2.8 times the schematic's. Without the wiring of OUTN, OUTP, DN,
+   DP and TAIL it would take 1.22 ns at tt, so what remains is the StrongARM's own nodes in
+   single-finger units; shared diffusion would be the next step. Every decision is right at every
+   corner with PHI1 high for 17.5, 22.8 and 14.0 ns.
+
+Comparator decisions lost to the clock's coupling
+   A PHI1 strip that passed 0.13 fF closer to OUTN than to OUTP turned every +1 mV decision wrong
+   at tt. PHI1 now has a strip at each end of the stack, and OUTN and OUTP each run between a VSS
+   and a VDD strip, so PHI1 couples 0.525 fF to each.
+
+Comparator bench stopped at a PHI2 edge
+   On the extraction the comparator bench with ideal phase sources stopped with a time step too
+   small at a PHI2 edge, because the extraction couples pins that ideal sources drive (RST to
+   PHI2B 6.8 fF, BIT to RST 7.0 fF). Each phase and RST is now driven through 50 ohm, as a gate
+   would drive them.
+
+Select-switch leakage on the drawn test pairs
+   The off current into XS and XR at ff_2v00_85C rose from 0.22 nA on the schematic to 1.45 nA on
+   the extraction, against 10 nA. Each select switch is drawn as 40 single-finger units, whose
+   drains and sources share no diffusion, so the junctions on XS and XR have twice the area and
+   perimeter of the 40-finger device (232 um2 and 1,623 um against 116 um2 and 811 um). The
+   schematic with those junctions reads 1.41 nA. The units stay single-finger, which keeps every
+   unit of a row alike, and the row keeps 8.5 nA of margin.
+
+Test pairs' select switches above the pairs
+   In the first placement the select switches sat above the pairs, so the pair exits and the
+   SENSE and REF trunks reached the switch rows from opposite sides, and the zero pair's paths
+   differed from the external paths by -1.05 ohm (0.11 count of 256). With the switches below the
+   pairs both arrive from above, and the difference is 0.22 ohm (0.022 count, rc extraction).
+
 Window counter
 --------------
 

@@ -6,11 +6,11 @@ import pya
 # klayout -rd
 
 # PLACEMENT
-# The core sits at the bottom with its pins on its top edge, INT and VREF at the left end and the
-# DAC controls at the right. The other blocks stand in one row above it: the integrator over INT,
-# then the clock generator and the comparator, whose INP and INM face the core, and the test pairs,
-# whose XS and XR carry DC, last.
-ROW = ["integrator", "clock_gen", "comparator", "test_pairs"]
+# The core sits at the bottom left with its pins on its top edge, INT and VREF at the left end and
+# the DAC controls at the right. The integrator, the clock generator and the comparator stand in one
+# row above it: the integrator over INT, the comparator with INP and INM facing the core. The test
+# pairs, whose XS and XR carry DC, stand right of the core with their pins level with its own.
+ROW = ["integrator", "clock_gen", "comparator"]
 SPACING = 20.0  # um of routing channel between blocks
 
 layout = pya.Layout()
@@ -43,6 +43,8 @@ for name in ROW:
     cell = read_block(name)
     place(cell, x, y)
     x = boxes[name].right + SPACING
+pairs = read_block("test_pairs")
+place(pairs, boxes["core"].right + SPACING, boxes["core"].top - pairs.dbbox().height())
 
 # CHANNEL NETS
 # Each block's ports, in the order of its schematic, against the nets of its instance in the channel.

@@ -103,11 +103,13 @@ listed in `signoff/pending`.
 | input_buffer | xschem/input_buffer.sch | two flipped voltage followers, shunt copies, PMOS flip, subtraction into INT, swap switches of the shunt and copy pairs, the flip and the IB sinks |
 | mirror_bank | xschem/mirror_bank.sch | bias from IBIAS, VCM replica, cascode biases, VREF, VRST, Ir sink and source with steering, swap switches of the Ir flip and the SWAP driver |
 | core | xschem/core.sch, layout/core.tcl | wrapper of input_buffer and mirror_bank, and its common-centroid layout in Magic Tcl |
-| core, extracted | layout/merge_parallel.py | the core's extraction with the parallel units of each device merged, which the channel benches run on |
-| integrator | xschem/integrator.sch | 5 pF cap_mim_m3_1 and the reset switch to VRST |
-| comparator | xschem/comparator.sch | StrongARM, SR latch, retiming latch, DAC steering gates |
-| clock_gen | xschem/clock_gen.sch | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
-| test_pairs | xschem/test_pairs.sch | res_high_po zero and gain pairs, eight select switches, TEST decode |
+| integrator | xschem/integrator.sch, layout/integrator.tcl | 5 pF cap_mim_m3_1 and the reset switch to VRST |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | StrongARM, SR latch, retiming latch, DAC steering gates |
+| clock_gen | xschem/clock_gen.sch, layout/clock_gen.tcl | PHI1 evaluate pulse after each CLK rise, PHI2 for the rest of the period |
+| test_pairs | xschem/test_pairs.sch, layout/test_pairs.tcl | res_high_po zero and gain pairs, eight select switches, TEST decode |
+| drawing helpers | layout/lib.tcl | unit cells from the PDK's Magic generators, rows, guard rings and trunks, shared by every block script |
+| blocks, extracted | layout/merge_parallel.py | each block's extraction with the parallel units of each device merged, which the channel benches run on |
+| floorplan | layout/floorplan.py | the blocks placed as on the chip, with their areas and the routes between them |
 | woomet_channel | spice/woomet_channel.spice | the channel above the leaves, with wire loads and the counter |
 | window_counter | rtl/window_counter.sv | N1 - N0 over a window of 8192 cycles (64, 70, 128, 256 or 1024 in the benches), and the SWAP phase |
 | window counter flow | flow/counter_flow.sh, flow/counter/ | the counter through the stock OpenROAD flow on sky130hd |
@@ -117,20 +119,51 @@ The .sch files are the sources of the schematics. Each leaf is drawn with wires,
 was compared device by device with the one before the redraw (byte-identical). `make png` prints
 the schematics to doc/schematic_CELL.png, which doc/datasheet.md shows.
 
-The core layout places every matched set common-centroid from single-finger units, with dummies at
-both ends of each array and a guard ring around each block. XS and XR run on wide metal from the
-pins to the follower sources. The steering switches end the cascode rows of the Ir units, so that
-the Ir outputs stay inside their rows (10.8 and 11.8 fF of wiring capacitance). The NMOS swap
-switches end the nfet cascode row and the PMOS ones the flip-cascode row, each switch mirrored
-about its group's centre with its counterpart, and SWAP, SWAPN and SWAPP leave their rows to the
-right on risers of their own, with no extracted coupling to INT or any bias net. The script draws every device
-with the PDK's Magic generators and every wire itself. `make layout` writes the GDS to
-build/layout, extracts it with `signoff extract` and writes build/layout/core_merged.spice, in
-which units that share all four nets and their geometry are one instance and shorted dummies are
-dropped; it simulates as the unmerged extraction does at about half the CPU time. The core is
-376.26 by 433.60 um, 163,146 um2. `make png` draws the picture below from the GDS with KLayout.
+## Layout
 
-![core layout](doc/core_layout.png)
+Every block is drawn by a short Magic Tcl script (layout/NAME.tcl) from single-finger units of the
+PDK's Magic generators, with every wire drawn by the script and the shared helpers in
+layout/lib.tcl. `make layout` writes each GDS to build/layout, extracts its capacitance with
+`signoff extract` (runs/layout.toml) and writes build/layout/NAME_merged.spice, in which units that
+share all four nets and their geometry are one instance and shorted dummies are dropped. For the
+core that halves the CPU time and simulates as the unmerged extraction does. Each block has its own
+configuration, signoff/NAME.toml, which judges its DRC in Magic and KLayout, its LVS in Netgen and
+one row on the block alone. signoff/test_pairs.toml extracts the wire resistance as well, because
+one count of 256 in the stored zero is 9.8 ohm between the zero pair's paths and the external ones.
+
+| block | size | area | matching and layout |
+|---|---|---|---|
+| core | 376.26 x 433.60 um | 163,146 um2 | every matched set common-centroid, dummies at both ends of each array, guard ring around each block, XS and XR on wide metal |
+| test_pairs | 380.65 x 203.89 um | 77,609 um2 | zero units A and B in two interleaved rows with a common centroid, gain units S and R interleaved in one row with S's extra unit at the centroid, dummies at both ends of every row, select switches below the pairs on 3 um metal |
+| integrator | 97.6 x 42.7 um | 4,168 um2 | two MIM units side by side on one metal4 feed, the reset switches at INT, guard rings |
+| comparator | 84.96 x 86.95 um | 7,388 um2 | StrongARM, output inverters and SR latch in two rows mirrored about the centre line with dummies, their shared nets on one stack of strips between the rows, INP and INM on the bottom edge, MIM on INM, retiming latch and DAC drivers above |
+| clock_gen | 62.2 x 26.3 um | 1,634 um2 | one row pair of gates with local wires, RDLY as two 40 um segments and CDLY beside it |
+| floorplan | 776.9 x 540.6 um | 419,963 um2 | the core at the bottom left, the integrator, clock generator and comparator in one row above it, the test pairs beside it, 20 um between blocks |
+
+The areas are the bounding boxes of the GDS, from `make layout` on commit c187c4a. In the core the
+steering switches end the cascode rows of the Ir units, so that the Ir outputs stay inside their
+rows (10.8 and 11.8 fF of wiring capacitance). The NMOS swap switches end the nfet cascode row and
+the PMOS ones the flip-cascode row, each switch mirrored about its group's centre with its
+counterpart, and SWAP, SWAPN and SWAPP leave their rows to the right on risers of their own, with
+no extracted coupling to INT or any bias net.
+
+The floorplan places the integrator over the core's INT pin, then the clock generator and the
+comparator with INP and INM facing the core, and the test pairs beside the core with their pins
+level with its own. Top-level routing is not drawn.
+`make layout` prints each route between blocks as the half perimeter of its pins at 0.087 fF/um of
+metal3; every one comes to less than the wire load that spice/woomet_channel.spice keeps for that
+net (INT 26 against 60 fF, XS and XR 35 against 100 fF, the DAC controls 24 against 25 fF). `make
+png` draws the pictures below from the GDS with KLayout.
+
+![floorplan](doc/floorplan_layout.png)
+
+| core | test pairs |
+|---|---|
+| ![core layout](doc/core_layout.png) | ![test pairs layout](doc/test_pairs_layout.png) |
+
+| integrator | comparator | clock generator |
+|---|---|---|
+| ![integrator layout](doc/integrator_layout.png) | ![comparator layout](doc/comparator_layout.png) | ![clock generator layout](doc/clock_gen_layout.png) |
 
 ## Pins
 
@@ -244,12 +277,16 @@ raises the output resistance of the copy and flip.
 ## Planted faults
 
 Each fault is a patch in tests/faults that sign-off applies to a copy, and each must fail its row.
+Every block is simulated from its layout, so a circuit slip is drawn in the block's script and its
+schematic together, and its build redraws and extracts the block. LVS merges series resistors and
+compares no resistor bodies, so it does not see a string drawn one unit short; the rows do.
 
 | patch | slip | caught by |
 |---|---|---|
 | core_missing_via.patch | one shunt-copy unit of the core layout loses its drain via | LVS, signoff/core.toml |
-| clock_delay_length.patch | the PHI1 delay resistor drawn 120 um long instead of 80 | row `evaluate_window` |
-| gain_pair_missing_unit.patch | the gain pair's sensor string drawn with 25 units instead of 26, which moves the model's gain count | row `model_gain` |
+| test_pairs_missing_via.patch | one unit of the select switch MZAS loses its gate via | LVS, signoff/test_pairs.toml |
+| clock_delay_length.patch | the PHI1 delay resistor drawn and netlisted as three 40 um segments (120 um) instead of two | row `evaluate_window` |
+| gain_pair_missing_unit.patch | the gain pair's sensor string drawn and netlisted with 25 units instead of 26 | rows `gain_pair` of signoff/test_pairs.toml and `model_gain` |
 | counter_valid_after_test.patch | a TEST change restarts the window but no longer withholds VALID | row `counter_bench` |
 
 ## Running it

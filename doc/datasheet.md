@@ -176,14 +176,14 @@ tt_025C_1v80, routed, CI 52e636d), so the channel with its counter takes about 4
 | block | area | source |
 |---|---|---|
 | input core (buffer and mirror bank) | 163,146 um2 (376.26 x 433.60 um) | drawn layout, layout/core.tcl |
+| test pairs | 77,609 um2 (380.65 x 203.89 um) | drawn layout, layout/test_pairs.tcl |
+| integrator | 4,168 um2 (97.6 x 42.7 um) | drawn layout, layout/integrator.tcl |
+| comparator | 7,388 um2 (84.96 x 86.95 um) | drawn layout, layout/comparator.tcl |
+| clock generator | 1,634 um2 (62.2 x 26.3 um) | drawn layout, layout/clock_gen.tcl |
 | window counter | 81 x 81 um die, 345 cells | routed by the stock flow, counter ec31191 |
-| integrator | 2,484 um2 of devices (5 pF MIM 2,478) | sum of W x L of the netlist, not drawn |
-| comparator | 969 um2 of devices | sum of W x L of the netlist, not drawn |
-| clock generator | 156 um2 of devices | sum of W x L of the netlist, not drawn |
-| test pairs | 8,565 um2 of devices | sum of W x L of the netlist, not drawn |
+| channel floorplan | 419,963 um2 (776.9 x 540.6 um) | blocks placed with 20 um channels, counter and top-level routing not included (layout/floorplan.py) |
 
-Only the input core and the counter are laid out. For the other blocks the table gives the device
-area alone, so their drawn area will be larger.
+The block areas are the bounding boxes of the GDS from `make layout` on commit c187c4a.
 
 ## Production test
 
@@ -373,9 +373,14 @@ stand two counts apart.
 
 ![model noise](model_noise.png)
 
-The input core layout (make png).
+The floorplan and the layout of each block (make png, from the GDS of commit c187c4a).
 
+![floorplan](floorplan_layout.png)
 ![core layout](core_layout.png)
+![test pairs layout](test_pairs_layout.png)
+![integrator layout](integrator_layout.png)
+![comparator layout](comparator_layout.png)
+![clock generator layout](clock_gen_layout.png)
 
 Schematics of the leaves (make png):
 
