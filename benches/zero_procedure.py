@@ -113,8 +113,10 @@ def draw_lines(netlist):
         name = fields[0].lower()
         if model.lower() == "sky130_fd_pr__pfet_01v8_hvt" and len(switches) < DRAWN_SWITCHES:
             switches.append(f"@m.xpairs.{name}.m{model.lower()}[delvto]")
-        elif model.lower() == "sky130_fd_pr__res_high_po" and len(resistors) < DRAWN_RESISTORS:
-            resistors.append(f"@r.xpairs.{name}.rbody[resistance]")
+        elif model.lower().startswith("sky130_fd_pr__res_high_po") and len(resistors) < DRAWN_RESISTORS:
+            # an extracted unit is the kit's fixed-width wrapper around the resistor
+            inner = "" if model.lower() == "sky130_fd_pr__res_high_po" else "x0."
+            resistors.append(f"@r.xpairs.{name}.{inner}rbody[resistance]")
     if len(switches) < DRAWN_SWITCHES or len(resistors) < DRAWN_RESISTORS:
         raise BenchError(f"test_pairs in {netlist} holds {len(switches)} select switches and "
                          f"{len(resistors)} string units, too few to show its draws")

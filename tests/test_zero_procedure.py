@@ -227,9 +227,15 @@ def test_draws_found_in_an_extracted_test_pairs():
     lines = bench.draw_lines(os.path.join(CASES, "draws_extracted.spice"))
     assert lines[0] == "let draw_switch_1 = @m.xpairs.x3.msky130_fd_pr__pfet_01v8_hvt[delvto]"
     assert lines[1] == "let draw_switch_2 = @m.xpairs.x7.msky130_fd_pr__pfet_01v8_hvt[delvto]"
-    assert lines[2] == "let draw_resistor_1 = @r.xpairs.x0.rbody[resistance]"
+    assert lines[2] == "let draw_resistor_1 = @r.xpairs.x0.x0.rbody[resistance]"
     assert lines[-1].split()[1:] == ["draw_switch_1", "draw_switch_2", "draw_resistor_1",
                                      "draw_resistor_2", "draw_resistor_3", "draw_resistor_4"]
+
+
+def test_draws_found_in_the_schematic_test_pairs():
+    lines = bench.draw_lines(os.path.join(CASES, "draws_schematic.spice"))
+    assert lines[0] == "let draw_switch_1 = @m.xpairs.xmsense.msky130_fd_pr__pfet_01v8_hvt[delvto]"
+    assert lines[2] == "let draw_resistor_1 = @r.xpairs.xrza1.rbody[resistance]"
 
 
 def test_draws_fail_without_test_pairs():

@@ -139,6 +139,26 @@ density within 0.001 count (`benches/channel.py supply --cycles 128`, commit 1f1
 | model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30701 | 0.0043 | tt_1v80_27C | model | CI 52e636d |
 | dead band, widest flat of a noiseless model ramp across D = 0 (stretch) | 0.01 % of x | 0.010 | 0 | tt_1v80_27C | model | CI 52e636d |
 
+### Density budget
+
+The allowances of the density error at x = -5%, in counts of 256, with the row that measures each
+line where one does (CI 9848329, extracted). At x = -5% the reading is about 108 counts, so a
+ratio error of 0.1% costs 0.11 count.
+
+| line | allowance | measured | row and corner |
+|---|---|---|---|
+| residue estimate of each segment, packet from the same run | 0.05 | 0.001 at reltol 2.5e-5 | one segment a corner, outside CI |
+| drift of the subtraction ratio between the stored zero and the corner, 8 times its change | 0.41 | | zero-procedure rows |
+| Ir against Iref/8, mean of sink and source | 0.32 | 0.11 (0.104%) | `ir_ratio`, ff_2v00_85C |
+| input resistance against R0 | 0.22 | | `input_node` |
+| PMOS flip ratio in the subtraction | 0.16 | 0.006 (0.0054%) | `flip_ratio`, ss_1v60_0C |
+| shunt copy ratio against the Ir copy | 0.11 | | |
+| output resistance at INT over +-0.4 V | 0.11 | | |
+| bit-dependent charge into INT, 1.0 fC a cycle | 0.20 | 0.15 (0.74 fC) | `bit_charge`, ss_1v60_0C |
+| select switch on-resistance against R0 | 0.11 | 0.07 (12.0 ohm) | `select_ron`, ss_1v60_0C |
+| zero pair's paths against the external paths, 9.8 ohm a count | 0.05 | 0.022 (0.22 ohm) | `test_pairs_paths.path_counts` of signoff/test_pairs.toml, every corner, rc extraction |
+| sum | 1.74 | | against the limit of 2 |
+
 ### Mismatch
 
 The zero-procedure rows at 200 fixed-seed samples a process (make mismatch 1f1eae8), in counts of
