@@ -253,8 +253,7 @@ Review of the finished specification
 
 The landed channel was read as netlists, layout and benches, rerun in a clean clone, and run at x
 values and process corners that no bench used. D13 to D16 came from a read of the changed plan.
-"Next stage" names the work that follows, every block drawn (D14, D15); those items are listed in
-signoff/pending.
+"Next stage" named the work that followed, every block drawn (D14, D15), which is now built.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +331,10 @@ signoff/pending.
      - The PHI1 to PHI2 gap was 0.28 ns at ff, so a drawn clock generator could close it.
      - minor
      - The second feedback inverters of the clock generator at L = 4 um.
-     - row ``non_overlap`` at least 1 ns at every corner, 1.76 ns at ff_2v00_85C. Built on the
-       schematic; on the drawn block in the next stage.
+     - row ``non_overlap`` at least 1 ns at every corner: 1.79 ns at ff_2v00_85C with the clock
+       generator and comparator drawn (CI 9848329), and 1.85 ns on the drawn clock generator alone
+       (signoff/clock_gen.toml). The drawn block needed a plain DLYB inverter and L = 3 stages
+       (doc/failures.rst).
    * - D9
      - x = -5% read 0.62 count short at tt while 0 and +5% were within 0.01, and no bench named
        the cause.
@@ -372,16 +373,21 @@ signoff/pending.
      - Once the clock generator and test pairs have layout keys, their schematic fault patches no
        longer reach the simulated circuit.
      - serious
-     - Next stage: each slip drawn in the block's Tcl and its schematic together.
-     - not yet built, since neither block is drawn; listed as ``review_D14``. Today both patches
-       still reach the schematics that the benches run, and both fail their rows in CI.
+     - Each slip drawn in the block's Tcl and its schematic together; the faults' builds redraw
+       and extract the blocks.
+     - In the faults of CI 9848329, clock_delay_length.patch fails ``evaluate_window`` with
+       43.8 ns at ss_1v60_0C, and gain_pair_missing_unit.patch fails ``gain_pair`` of
+       signoff/test_pairs.toml at every corner (0.0007 to 0.0009) and ``model_gain`` (0). LVS
+       matches both, as it must; test_pairs_missing_via.patch is caught by LVS.
    * - D15
      - test_pairs' own row on a capacitance-only extraction reads the schematic's DC whatever the
        wiring.
      - serious
-     - Next stage: test_pairs extracted with resistance, its bench printing the zero pair's paths
-       against the external paths.
-     - not yet built; listed as ``review_D15``.
+     - test_pairs extracted with resistance in its own configuration, its bench printing the zero
+       pair's paths against the external paths.
+     - signoff/test_pairs.toml: the zero pair's paths differ from the external ones by 0.22 ohm
+       (0.022 count of 256, budget line 0.05) and the gain row reads 0.3080 to 0.3081 at every
+       corner (CI 9848329).
    * - D16
      - Halving the drift does not halve the residue: each row is the nominal die's drift plus
        3 sigma, and part of sigma at x = -5% is the gain of the 1:8 Ir units.

@@ -464,6 +464,35 @@ Test pairs' select switches above the pairs
    differed from the external paths by -1.05 ohm (0.11 count of 256). With the switches below the
    pairs both arrive from above, and the difference is 0.22 ohm (0.022 count, rc extraction).
 
+Figures that moved with the drawn blocks
+   The clean-clone CI of commit 9848329, the first with every block drawn, was compared row by row
+   with that of commit 4fa71ff, where only the core was drawn. Seven rows moved by more than a tenth
+   of their margin; each cause was found by rerunning the bench at the corner with one block back
+   on its schematic and the others drawn.
+
+   - ``fvf_phase_margin`` fell from 71.24 to 69.52 deg at ss_1v60_0C. With the test pairs and the
+     integrator on their schematics it reads 71.24 again. Of the two only the test pairs load the
+     loop's input nodes, where the drawn select switches carry twice the junction capacitance on
+     XS and XR (see the select-switch leakage above).
+   - ``bit_charge`` rose from 0.68 to 0.74 fC at ss_1v60_0C. With the clock generator on its new
+     schematic it reads 0.73, so the redesign (CLK rise to PHI2 rise 2.4 ns shorter at ss) gave
+     most of it and the clock generator's layout 0.01. The drawn comparator lowers it: on its
+     schematic, with the other blocks drawn, it reads 0.86.
+   - ``model_agreement`` went from 0.322 to 0.250 count. The model's fit now reads C_INT as
+     5.59 pF against 5.35, because the integrator's extraction adds 231 fF between its plates
+     (signoff/pending, ``mim_extraction``). At x = -5% the model moved by 0.065 count and the
+     transistors by 0.007, so the change is the model's, through its fitted C_INT.
+   - ``zero_residue_cold_minus`` and ``zero_residue_hot_minus`` at ff_2v00_85C rose from 1.10 and
+     1.42 to 1.29 and 1.53 counts of 256 (rerun on commit ca0be16, since every zero-procedure run
+     of that CI stopped in the bench's own check of its draws). With the test pairs on their
+     schematic they read 1.10 and 1.42 again, and the nominal die moved by 0.01 count, so the
+     circuit is the same. The drawn test pairs are other instances, so each seed draws another die:
+     the sigmas stay alike (0.36 and 0.26 against 0.35 and 0.27) while the means of the 30 samples
+     moved by 0.18 and 0.15. With seed 7 the same two rows read 1.26 and 1.47. The same change of
+     draws took ``zero_residue_cold_minus`` from -1.07 to 0.94 at tt and from -1.19 to -0.94 at ss.
+   - ``evaluate_window`` (32.0 against 34.5 ns) and ``select_leakage`` (1.45 against 0.22 nA)
+     have their own notes above.
+
 Window counter
 --------------
 

@@ -36,62 +36,68 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 
 ## Results
 
-The figures below come from the `.ci/run` in a clean clone of commit 52e636d on 2026-12-24
-(`signoff run` on both configurations, each ending in SIGNOFF PASS), except the rows marked
-`make core`, which come from one run of that target on the layout before the swap switches
-(commit 13a268c). In both configurations the input core is simulated from its drawn layout with
-the capacitance extracted; signoff/woomet.toml takes the extraction with the parallel units merged
-(build/layout/core_merged.spice), and the integrator, comparator, clock generator and test pairs
-from their xschem netlists, with junction areas and the estimated wire loads of
-`spice/woomet_channel.spice`. The source column says which. The worst of the three corners is
-given unless a corner is named, and the table of every CI run is in
-build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin.
+The figures below come from the `.ci/run` in a clean clone of commit 9848329 on 2026-12-24, the
+first with every block drawn, except the rows marked `make core` (one run of that target on the
+core before its swap switches, commit 13a268c) and the zero-procedure rows, whose runs in that CI
+failed in the bench's own check (doc/failures.rst) and which come from
+`signoff sim signoff/woomet.toml zero_procedure` on commit ca0be16, which fixed that check. Every block is
+simulated from its drawn layout with the capacitance extracted and the parallel units merged
+(build/layout/NAME_merged.spice), and the nets between blocks carry the wire loads of
+`spice/woomet_channel.spice`. Each block's own row runs on that block alone in its own
+configuration. The worst of the three corners is given unless a corner is named, and the table of
+every CI run is in build/signoff/NAME/spec/table.md. doc/datasheet.md has every row with its margin.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.82, 0.01, 0.08 | tt_1v80_27C | extracted core, other blocks schematic |
-| the same | 2 counts of 256 | 0.33, 1.14, 1.18 | ss_1v60_0C | the same |
-| the same | 2 counts of 256 | 1.40, 0.32, 0.39 | ff_2v00_85C | the same |
+| density against 8x/(1+x) on the stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.78, 0.01, 0.08 | tt_1v80_27C | every block extracted |
+| the same | 2 counts of 256 | 0.33, 1.10, 1.15 | ss_1v60_0C | the same |
+| the same | 2 counts of 256 | 1.38, 0.33, 0.37 | ff_2v00_85C | the same |
 | wrong decisions in every channel, ripple and supply segment | 0 | 0 | every corner | the same |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 170.8 (channel), 161.5 (ripple) | ss_1v60_0C | the same |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.04 and 0.05 (ss), 0.02 and 0.03 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
-| supply current at x = -5%, sensor excitation included | 55 uA | 44.66 | tt_1v80_27C | the same |
-| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.68 | ss_1v60_0C | the same |
-| charge into INT at each swap edge | 100 fC | 8.4 | ss_1v60_0C | extracted core and test pairs |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 183.4 (channel), 171.9 (ripple) | ss_1v60_0C | the same |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.04 and 0.06 (ss), 0.02 and 0.03 (ff) | ss_1v60_0C, ff_2v00_85C | the same |
+| supply current at x = -5%, sensor excitation included | 55 uA | 45.47 | tt_1v80_27C | the same |
+| bit-dependent charge into INT (R5) | 1.0 fC a cycle | 0.74 | ss_1v60_0C | the same |
+| charge into INT at each swap edge | 100 fC | 8.4 | ss_1v60_0C | the same |
 | input-referred offset sigma, mean of the swap phases, 30 samples | 0.5 % of x | 0.099, 0.093, 0.109 | tt, ss and ff | the same |
-| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -0.47, -1.07, 0.53, 1.04 | tt_1v80_27C | extracted core, test pairs schematic |
-| the same | within 2 counts of 256 | -0.70, -1.19, 0.51, 0.97 | ss_1v60_0C | the same |
-| the same | within 2 counts of 256 | -0.56, 1.10, 0.94, 1.42 | ff_2v00_85C | the same |
+| residue of the stored zero, 3 sigma of 30 samples, 1.6 V 0 C at x = 0 and -5%, 2.0 V 85 C at x = 0 and -5% | within 2 counts of 256 | -0.51, 0.94, 0.60, 1.00 | tt_1v80_27C | the same |
+| the same | within 2 counts of 256 | -0.68, -0.94, 0.53, 0.84 | ss_1v60_0C | the same |
+| the same | within 2 counts of 256 | -0.50, 1.29, 1.02, 1.53 | ff_2v00_85C | the same |
 | input-node movement, x = -5% to +5% | 0.5 mV | 0.0057 | ff_2v00_85C | extracted (c) |
 | the same, `make core` | 0.5 mV | 0.0065 | ff_2v00_85C | extracted (rc), core before the swap |
-| FVF phase margin, two-node return ratio, both swap phases | at least 55 deg | 71.2 | ss_1v60_0C | extracted (c) |
+| FVF phase margin, two-node return ratio, both swap phases | at least 55 deg | 69.5 | ss_1v60_0C | every block extracted (c) |
+| the same, core alone (signoff/core.toml) | at least 55 deg | 71.2 | ss_1v60_0C | extracted (c) |
 | the same, `make core` | at least 55 deg | 71.2 | ss_1v60_0C | extracted (rc), core before the swap |
 | Ir against Iref/8 (R8) | 0.3 % | 0.104 | ff_2v00_85C | extracted (c) |
 | PMOS flip ratio (R9) | 0.15 % | 0.0054 | ss_1v60_0C | extracted (c) |
 | VRST movement at +-1.5 uA (R1) | 50 mV | 24.9 | ff_2v00_85C | extracted (c) |
 | VREF against VDD/2 (R7) | 30 mV | below 1e-8 | every corner | extracted (c) |
-| CLK rise to PHI2 rise (R7) | 40 ns | 34.5 | ss_1v60_0C | schematic |
-| PHI1 to PHI2 gap (D8) | at least 1 ns | 1.76 | ff_2v00_85C | schematic |
-| comparator decisions at +-1 mV | 0 errors | 0 | every corner | schematic |
-| select switch on-resistance | 20 ohm | 12.6 | ss_1v60_0C | schematic |
-| select switch off-current | 10 nA | 0.22 | ff_2v00_85C | schematic |
-| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | schematic |
-| model against transistors, x = -5%, 0, +5% and +10%, 128-cycle segments from reset, model noiseless | 1 count of 256 | 0.322 | tt_1v80_27C | model and extracted core |
-| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.24 | tt_1v80_27C | model |
-| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30701 | tt_1v80_27C | model |
-| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0042 | tt_1v80_27C | model, estimate from .noise |
+| CLK rise to PHI2 rise (R7) | 40 ns | 32.0 | ss_1v60_0C | clock generator and comparator extracted |
+| PHI1 to PHI2 gap (D8) | at least 1 ns | 1.79 | ff_2v00_85C | the same |
+| the same, clock generator alone (signoff/clock_gen.toml) | at least 1 ns | 1.85 | ff_2v00_85C | extracted (c) |
+| comparator decisions at +-1 mV | 0 errors | 0 | every corner | clock generator and comparator extracted |
+| the same and at the window edges, comparator alone (signoff/comparator.toml) | 0 errors | 0 | every corner | extracted (c) |
+| select switch on-resistance | 20 ohm | 12.0 | ss_1v60_0C | extracted (c) |
+| select switch off-current | 10 nA | 1.45 | ff_2v00_85C | extracted (c) |
+| gain pair density, 0.3077 nominal | 0.3027 to 0.3127 | 0.30753 to 0.30759 | every corner | extracted (c) |
+| the same, test pairs alone with wire resistance (signoff/test_pairs.toml) | 0.3027 to 0.3127 | 0.3080 to 0.3081 | every corner | extracted (rc) |
+| zero pair's paths against the external paths (D15), printed | | 0.22 ohm, 0.022 count of 256 | every corner | extracted (rc) |
+| conductance at INT with the reset open (signoff/integrator.toml) | 0.5 nS | below 1e-7, with a constant 1.4 pA | ff_2v00_85C | extracted (c) |
+| model against transistors, x = -5%, 0, +5% and +10%, 128-cycle segments from reset, model noiseless | 1 count of 256 | 0.250 | tt_1v80_27C | model and every block extracted |
+| model through the test procedure, 8192-cycle windows, x = -5%, 0, +5% | 2 counts of 256 | 0.40 | tt_1v80_27C | model |
+| model gain pair count after the stored zero | 0.3027 to 0.3127 | 0.30688 | tt_1v80_27C | model |
+| resolution over an 8192-cycle window (stretch), noise from .noise | 0.01 % of x rms | 0.0041 | tt_1v80_27C | model, estimate from .noise |
 | dead band, widest flat of a noiseless ramp across D = 0 (stretch, D7) | 0.01 % of x | 0.010 | tt_1v80_27C | model |
 | counter bench failures, RTL at windows of 16 to 8192 and the model at 256 and 8192, SWAP included | 0 | 0 | no corner | Icarus |
 | unknown counter outputs after reset, RTL and gates | 0 | 0 | no corner | Icarus |
 | counter setup and hold slack, 5% derate | at least 0 ns | 96.3 and 0.19 | ss_n40C_1v60 and ff_n40C_1v95 Liberty | routed |
 | routing, DRC, antenna and electrical violations of the counter | 0 | 0 | | routed |
 | counter supply current at 1 MHz, BIT toggling each cycle (D10) | | 4.07 uA (7.32 uW) | tt_025C_1v80 Liberty | routed |
-| core area | | 163,146 um2 | | layout |
+| area of every block and of the floorplan | | see Layout | | layout |
 
 The density rows hold with a zero stored at the tester's 1.8 V and 27 C, and the rows of the zero
 procedure under mismatch hold at the supply and temperature limits at every process, with the
 matched pairs of the core swapped at mid-window (doc/failures.rst). The counter's own 4.1 uA is
-not in the supply row, whose cosimulated counter draws nothing; with it the channel takes 48.7 uA
+not in the supply row, whose cosimulated counter draws nothing; with it the channel takes 49.5 uA
 at tt_1v80_27C and x = -5%, against 55. The setup slack is that of SWAP, which leaves its
 flip-flop on the CLK fall and must reach the core within 100 ns of it. What is still open is
 listed in `signoff/pending`.
@@ -304,14 +310,15 @@ segment against the law, with no zero correction, and its wrong decisions and IN
 
 | target | what it does |
 |---|---|
-| `make test` | netlists, RTL and layout, the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | netlists, RTL and layout, the unit tests, then `signoff run` on each block's configuration, side by side, and on `signoff/woomet.toml` |
+| `make layout` | draws and extracts every block, merges its parallel units and places the floorplan, printing the areas and the routes between blocks |
 | `make corners` | the channel on the production procedure at every corner |
 | `make mismatch` | the offset bench and the zero procedure at 200 fixed-seed samples at each process (`runs/mismatch.toml`), and their tables (`benches/mismatch_table.py`) |
 | `make int_balance` | the DAC balance of the core against INT's level at tt_1v80_27C, with the conductance at INT (`benches/int_balance.py`) |
 | `make crossings` | every block bench and one channel segment at the crossings of the ranges (`runs/crossings.toml`) |
 | `make core` | draws the core, checks DRC and LVS, extracts it and reruns the buffer benches with wire resistance |
-| `make unit` | tests of the segment and zero-procedure readers on recorded logs, the model and its fit, and the merge of the extracted core |
-| `make png` | the layout picture of this README, from the GDS with KLayout |
+| `make unit` | tests of the segment and zero-procedure readers on recorded logs, the model and its fit, and the merge of an extracted block |
+| `make png` | the layout and floorplan pictures (KLayout, from the GDS) and the schematic pictures |
 | `make model` | fits the channel model at tt_1v80_27C and compares it with four transistor segments |
 | `make records` | the model's linearity from -9% to +11% of x and two records of 1024 windows (`runs/records.toml`) |
 | `make tester` | the production test on transistors (1024-cycle windows) and on the model (8192) (`runs/tester.toml`) |
@@ -324,7 +331,8 @@ as well as xschem, ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with it
 (`FLOW_HOME`, /opt/orfs/flow when unset), Magic and the SKY130 PDK. `make png` also needs xvfb
 and pngquant from Debian, and `make plots` matplotlib from PyPI. Sign-off runs
 `signoff run` on each configuration in `signoff/`: `woomet.toml` (kind models, the channel and its
-blocks) and `core.toml` (kind analog, the drawn core). Only a last line of SIGNOFF PASS is signed
+blocks) and one of kind analog for each drawn block (`core.toml`, `test_pairs.toml`,
+`integrator.toml`, `comparator.toml`, `clock_gen.toml`). Only a last line of SIGNOFF PASS is signed
 off. Until every row is met, the last line is SIGNOFF OPEN, and `signoff/pending` lists what is
 not met or not built, with the reason.
 
@@ -520,6 +528,14 @@ With the swapped core, one segment a corner at x = -5% and 128 cycles was run ag
 2.5e-5 on commit 1f1eae8 (`benches/channel.py supply --cycles 128`, scratch configuration): it read
 -107.567, -107.923 and -107.119 at tt, ss and ff against -107.568, -107.924 and -107.119 in that
 commit's CI, with the same code, packet and headroom, and every decision right.
+
+With every block drawn, one segment a corner at x = -5% and 128 cycles was run at reltol 2.5e-5
+and at 1e-4 on commit c187c4a (`benches/channel.py supply --cycles 128`, scratch configurations
+that differ only in reltol): it read -107.574, -107.913 and -107.120 at tt, ss and ff against
+-107.575, -107.914 and -107.121, with the same code and packet, the headroom within 1 mV and every
+decision right. The same segment at tt cost 1.70 s of CPU a cycle with every block drawn and
+1.78 s with only the core drawn, four such runs sharing the machine, so the drawn blocks add no
+measurable cost to a channel cycle.
 
 `make typ` took 5.9 minutes and 16.8 CPU-minutes, and `make core` 10.5 minutes and 37 CPU-minutes
 (commit 13a268c, 302-cycle segments of the time). On commit ec31191, with the three targets sharing

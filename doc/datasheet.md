@@ -64,11 +64,16 @@ on-chip test pairs and the counter.
 
 Every figure names the run that made it and its source. The runs are:
 
-- **CI 52e636d**: `.ci/run` in a clean clone of commit 52e636d on 2026-12-24, `signoff run` on
-  signoff/woomet.toml and signoff/core.toml, which ended in SIGNOFF PASS for both. The input core
-  is simulated from its extracted capacitance (build/layout/core_merged.spice), and the other
-  blocks from their schematics with junction areas and estimated wire loads. Channel and model
-  segments are 128 cycles from a 30 us reset, ripple segments 70.
+- **CI 9848329**: `.ci/run` in a clean clone of commit 9848329 on 2026-12-24, the first with every
+  block drawn. signoff/woomet.toml simulates every block from its extracted capacitance with the
+  parallel units merged, and the nets between blocks carry estimated wire loads; each block's own
+  configuration judges its DRC, LVS and own row, and all five of those ended in SIGNOFF PASS.
+  Channel and model segments are 128 cycles from a 30 us reset, ripple segments 70. The
+  zero-procedure runs of that CI failed in the bench's own check.
+- **zero procedure ca0be16**: `signoff sim signoff/woomet.toml zero_procedure` on commit ca0be16,
+  which fixed that check, every block extracted, 30 fixed-seed samples at each process.
+- **CI 52e636d**: the same on commit 52e636d, with only the input core drawn and the other blocks
+  from their schematics, before the clock generator's change for its drawn wiring.
 - **make core 13a268c**: `make core` on commit 13a268c, the core before its swap switches extracted
   with wire resistance.
 - **make mismatch 1f1eae8**: `make mismatch` on commit 1f1eae8, 200 fixed-seed samples at each process.
@@ -84,25 +89,25 @@ and capacitors, and ff_2v00_85C low ones.
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.82, 0.01, 0.08 | 1.18 | tt_1v80_27C | extracted core, other blocks schematic | CI 52e636d |
-| the same | 2 counts of 256 | 0.33, 1.14, 1.18 | 0.82 | ss_1v60_0C | the same | CI 52e636d |
-| the same | 2 counts of 256 | 1.40, 0.32, 0.39 | 0.60 | ff_2v00_85C | the same | CI 52e636d |
-| input-referred offset sigma, mean of the swap phases, 30 samples | 0.5 % of x | 0.099 | 0.401 | tt_1v80_27C | extracted core and test pairs | CI 52e636d |
-| the same at every process | 0.5 % of x | 0.099, 0.093, 0.109 | 0.391 | tt, ss, ff | the same | CI 52e636d |
-| the same, 200 samples | 0.5 % of x | 0.122, 0.115, 0.131 | 0.369 | tt, ss, ff | the same | make mismatch 1f1eae8 |
-| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.055 | 1.945 | ss_1v60_0C | extracted core, other blocks schematic | CI 52e636d |
-| input-node movement over full scale | 0.5 mV | 0.0057 | 0.494 | ff_2v00_85C | extracted (c) | CI 52e636d |
+| density against 8x/(1+x), stored zero, x = -5%, 0, +5% | 2 counts of 256 | 0.78, 0.01, 0.08 | 1.22 | tt_1v80_27C | every block extracted | CI 9848329 |
+| the same | 2 counts of 256 | 0.33, 1.10, 1.15 | 0.85 | ss_1v60_0C | the same | CI 9848329 |
+| the same | 2 counts of 256 | 1.38, 0.33, 0.37 | 0.62 | ff_2v00_85C | the same | CI 9848329 |
+| input-referred offset sigma, mean of the swap phases, 30 samples | 0.5 % of x | 0.099 | 0.401 | tt_1v80_27C | every block extracted | CI 9848329 |
+| the same at every process | 0.5 % of x | 0.099, 0.093, 0.109 | 0.391 | tt, ss, ff | the same | CI 9848329 |
+| the same, 200 samples | 0.5 % of x | 0.122, 0.115, 0.131 | 0.369 | tt, ss, ff | extracted core and test pairs schematic | make mismatch 1f1eae8 |
+| supply ripple count shift, x = -5% and +5% | 2 counts of 256 | 0.062 | 1.938 | ss_1v60_0C | every block extracted | CI 9848329 |
+| input-node movement over full scale | 0.5 mV | 0.0057 | 0.494 | ff_2v00_85C | extracted (c) | CI 9848329 |
 | the same, with wire resistance, core before the swap switches | 0.5 mV | 0.0065 | 0.494 | ff_2v00_85C | extracted (rc) | make core 13a268c |
-| FVF phase margin, both swap phases | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (c) | CI 52e636d |
+| FVF phase margin, both swap phases | at least 55 deg | 69.5 | 14.5 | ss_1v60_0C | every block extracted (c) | CI 9848329 |
 | the same, with wire resistance, core before the swap switches | at least 55 deg | 71.2 | 16.2 | ss_1v60_0C | extracted (rc) | make core 13a268c |
-| supply current, sensor excitation included | 55 uA | 44.66 | 10.34 | tt_1v80_27C | extracted core, other blocks schematic | CI 52e636d |
-| model against transistors, x = -5%, 0, +5%, +10% | 1 count of 256 | 0.322 | 0.678 | tt_1v80_27C | model and extracted core | CI 52e636d |
-| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0042 | 0.0058 | tt_1v80_27C | model, noise estimated from .noise | CI 52e636d |
-| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 52e636d |
-| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 52e636d |
-| counter setup slack, 5% derate | at least 0 ns | 96.3 | 96.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 52e636d |
-| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 52e636d |
-| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 52e636d |
+| supply current, sensor excitation included | 55 uA | 45.47 | 9.53 | tt_1v80_27C | every block extracted | CI 9848329 |
+| model against transistors, x = -5%, 0, +5%, +10% | 1 count of 256 | 0.250 | 0.750 | tt_1v80_27C | model and every block extracted | CI 9848329 |
+| resolution over 8192 cycles (stretch) | 0.01 % of x rms | 0.0041 | 0.0059 | tt_1v80_27C | model, noise estimated from .noise | CI 9848329 |
+| counter bench failures | 0 | 0 | | no corner | Icarus, RTL and model | CI 9848329 |
+| counter outputs unknown after reset | 0 | 0 | | no corner | Icarus, RTL and gate netlist | CI 9848329 |
+| counter setup slack, 5% derate | at least 0 ns | 96.3 | 96.3 | ss_n40C_1v60 Liberty | routed, OpenRCX | CI 9848329 |
+| counter hold slack, 5% derate | at least 0 ns | 0.19 | 0.19 | ff_n40C_1v95 Liberty | routed, OpenRCX | CI 9848329 |
+| counter routing, DRC, antenna and electrical violations | 0 | 0 | | | routed | CI 9848329 |
 
 The density figure is given for each of x = -5%, 0 and +5%, and the margin is that of the worst.
 Each density is the count of a 128-cycle segment from reset plus its integrator residue, less one
@@ -116,28 +121,32 @@ density within 0.001 count (`benches/channel.py supply --cycles 128`, commit 1f1
 
 | row | limit | figure | margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | extracted core, other blocks schematic | CI 52e636d |
-| INT headroom against 0.3 V from either rail | at least 0 mV | 170.8 | 170.8 | ss_1v60_0C | the same | CI 52e636d |
-| the same, ripple segments | at least 0 mV | 161.5 | 161.5 | ss_1v60_0C | the same | CI 52e636d |
-| Ir against Iref/8 | 0.3 % | 0.104 | 0.196 | ff_2v00_85C | extracted (c) | CI 52e636d |
-| PMOS flip ratio | 0.15 % | 0.0054 | 0.145 | ss_1v60_0C | extracted (c) | CI 52e636d |
-| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 52e636d |
-| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 52e636d |
-| bit-dependent charge into INT | 1.0 fC a cycle | 0.68 | 0.32 | ss_1v60_0C | extracted core, comparator schematic | CI 52e636d |
-| charge into INT at each swap edge | 100 fC | 8.4 | 91.6 | ss_1v60_0C | extracted core, test pairs schematic | CI 52e636d |
-| CLK rise to PHI2 rise | 40 ns | 34.5 | 5.5 | ss_1v60_0C | schematic | CI 52e636d |
-| PHI1 to PHI2 gap | at least 1 ns | 1.76 | 0.76 | ff_2v00_85C | schematic | CI 52e636d |
-| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | schematic | CI 52e636d |
-| select switch on-resistance | 20 ohm | 12.6 | 7.4 | ss_1v60_0C | schematic | CI 52e636d |
-| select switch off-current | 10 nA | 0.22 | 9.78 | ff_2v00_85C | schematic | CI 52e636d |
-| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | schematic | CI 52e636d |
-| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -0.47, -1.07, 0.53, 1.04 | 0.93 | tt_1v80_27C | extracted core, test pairs schematic | CI 52e636d |
-| the same | within 2 counts of 256 | -0.70, -1.19, 0.51, 0.97 | 0.81 | ss_1v60_0C | the same | CI 52e636d |
-| the same | within 2 counts of 256 | -0.56, 1.10, 0.94, 1.42 | 0.58 | ff_2v00_85C | the same | CI 52e636d |
-| the same, 200 samples at each process | within 2 counts of 256 | -0.53, -1.10, 0.60, 1.08 (tt); -0.76, -1.21, 0.52, 0.98 (ss); -0.49, 1.19, 0.96, 1.46 (ff) | 0.54 | tt, ss, ff | the same | make mismatch 1f1eae8 |
-| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.24 | 1.76 | tt_1v80_27C | model | CI 52e636d |
-| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30701 | 0.0043 | tt_1v80_27C | model | CI 52e636d |
-| dead band, widest flat of a noiseless model ramp across D = 0 (stretch) | 0.01 % of x | 0.010 | 0 | tt_1v80_27C | model | CI 52e636d |
+| wrong decisions in every channel, ripple and supply segment | 0 | 0 | | every corner | every block extracted | CI 9848329 |
+| INT headroom against 0.3 V from either rail | at least 0 mV | 183.4 | 183.4 | ss_1v60_0C | the same | CI 9848329 |
+| the same, ripple segments | at least 0 mV | 171.9 | 171.9 | ss_1v60_0C | the same | CI 9848329 |
+| Ir against Iref/8 | 0.3 % | 0.104 | 0.196 | ff_2v00_85C | extracted (c) | CI 9848329 |
+| PMOS flip ratio | 0.15 % | 0.0054 | 0.145 | ss_1v60_0C | extracted (c) | CI 9848329 |
+| VRST movement at +-1.5 uA | 50 mV | 24.9 | 25.1 | ff_2v00_85C | extracted (c) | CI 9848329 |
+| VREF against VDD/2 | 30 mV | below 1e-8 | 30 | every corner | extracted (c) | CI 9848329 |
+| bit-dependent charge into INT | 1.0 fC a cycle | 0.74 | 0.26 | ss_1v60_0C | every block extracted | CI 9848329 |
+| charge into INT at each swap edge | 100 fC | 8.4 | 91.6 | ss_1v60_0C | every block extracted | CI 9848329 |
+| CLK rise to PHI2 rise | 40 ns | 32.0 | 8.0 | ss_1v60_0C | clock generator and comparator extracted | CI 9848329 |
+| PHI1 to PHI2 gap | at least 1 ns | 1.79 | 0.79 | ff_2v00_85C | the same | CI 9848329 |
+| the same, clock generator alone | at least 1 ns | 1.85 | 0.85 | ff_2v00_85C | extracted (c) | CI 9848329 |
+| comparator decisions at +-1 mV | 0 errors | 0 | | every corner | clock generator and comparator extracted | CI 9848329 |
+| comparator decisions at +-1 mV and at 0.3 V and VDD - 0.3 V, comparator alone | 0 errors | 0 | | every corner | extracted (c) | CI 9848329 |
+| select switch on-resistance | 20 ohm | 12.0 | 8.0 | ss_1v60_0C | extracted (c) | CI 9848329 |
+| select switch off-current | 10 nA | 1.45 | 8.55 | ff_2v00_85C | extracted (c) | CI 9848329 |
+| gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | extracted (c) | CI 9848329 |
+| the same, test pairs alone with wire resistance | 0.3027 to 0.3127 | 0.3080 to 0.3081 | 0.0046 | every corner | extracted (rc) | CI 9848329 |
+| conductance at INT with the reset open | 0.5 nS | below 1e-7 | 0.5 | ff_2v00_85C | extracted (c) | CI 9848329 |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -0.51, 0.94, 0.60, 1.00 | 1.00 | tt_1v80_27C | every block extracted | zero procedure ca0be16 |
+| the same | within 2 counts of 256 | -0.68, -0.94, 0.53, 0.84 | 1.06 | ss_1v60_0C | the same | zero procedure ca0be16 |
+| the same | within 2 counts of 256 | -0.50, 1.29, 1.02, 1.53 | 0.47 | ff_2v00_85C | the same | zero procedure ca0be16 |
+| the same, 200 samples at each process | within 2 counts of 256 | -0.53, -1.10, 0.60, 1.08 (tt); -0.76, -1.21, 0.52, 0.98 (ss); -0.49, 1.19, 0.96, 1.46 (ff) | 0.54 | tt, ss, ff | extracted core, test pairs schematic | make mismatch 1f1eae8 |
+| model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.40 | 1.60 | tt_1v80_27C | model | CI 9848329 |
+| model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30688 | 0.0042 | tt_1v80_27C | model | CI 9848329 |
+| dead band, widest flat of a noiseless model ramp across D = 0 (stretch) | 0.01 % of x | 0.010 | 0 | tt_1v80_27C | model | CI 9848329 |
 
 ### Density budget
 
@@ -186,11 +195,11 @@ row 2.
 
 ## Supply current and area
 
-The supply current is 44.66 uA at tt_1v80_27C and x = -5% (CI 52e636d). It includes the sensor and
+The supply current is 45.47 uA at tt_1v80_27C and x = -5% (CI 9848329). It includes the sensor and
 reference excitation of 21.9 uA and the 1 uA bias current, which all hang from VDD. The counter is
 cosimulated and draws nothing in that run. The counter's flow puts its own current at 4.07 uA
 (7.32 uW at 1.8 V, 1 MHz, BIT toggling every cycle, RST and TEST static; typical Liberty
-tt_025C_1v80, routed, CI 52e636d), so the channel with its counter takes about 48.7 uA, against
+tt_025C_1v80, routed, CI 9848329), so the channel with its counter takes about 49.5 uA, against
 55 uA.
 
 | block | area | source |
@@ -271,40 +280,40 @@ The bench then runs the model with its noise off and four transistor segments of
 reset, at x = -5%, 0 and +5%, where R_IN, COPY_GAIN and FLIP are fitted, and at +10%, off the fit
 points and inside the usable range. Each density is the count plus the integrator residue.
 
-The parameters fitted at tt_1v80_27C (model bench of CI 52e636d):
+The parameters fitted at tt_1v80_27C (model bench of CI 9848329, every block extracted):
 
 | parameter | value | from |
 |---|---|---|
 | VDD - V0, both inputs | 203.2 mV | DC of core and test pairs |
 | R_IN, follower input resistance | 4.09 ohm | the same, x = -5% against +5% |
-| R_SELECT, select switch | 7.35 ohm | the same |
+| R_SELECT, select switch | 6.79 ohm | the same |
 | COPY_GAIN | 0.99942 | the same |
 | FLIP | 0.99987 | the same |
 | SINK_RATIO, 8 Ir / Iref | 1.00055 | the same, sink on INT at VREF |
 | SOURCE_RATIO | 1.00038 | the same, source on INT at VREF |
 | G_SINK, G_SOURCE, G_OUT | 0.56, 0.08 and 4.12 nS | the same, INT at VREF -+ 0.25 V |
-| zero pair, each side with its switch | 19,951.8 ohm | the same |
-| gain pair, sensor and reference side | 20,749.5 and 19,951.8 ohm | the same |
+| zero pair, each side with its switch | 19,951.1 ohm | the same |
+| gain pair, sensor and reference side | 20,748.9 and 19,951.1 ohm | the same |
 | VREF, VRST | 0.9000 and 0.8979 V | the same |
-| C_INT | 5.348 pF | AC of INT with integrator, core, comparator and wire load |
-| Q_TRANSITION | -0.665 fC a bit change | kickback bench |
+| C_INT | 5.590 pF | AC of INT with integrator, core, comparator and wire load; 231 fF of it is the extraction's second count of the MIM plates (signoff/pending, mim_extraction) |
+| Q_TRANSITION | -0.044 fC a bit change | kickback bench |
 | noise floor | 4.06e-23 A2/Hz (6.4 pA/rtHz) | .noise of core, sink and source on INT averaged |
 | 1/f noise | 1.74e-20 A2, corner at 430 Hz | the same, fitted from 1 Hz to 10 kHz |
 
 | x | model (counts of 256) | transistors (counts of 256) | difference |
 |---|---|---|---|
-| -5% | -107.890 | -107.568 | 0.322 |
-| 0 | -0.498 | -0.592 | 0.094 |
-| +5% | 96.917 | 97.003 | 0.086 |
-| +10% | 185.403 | 185.379 | 0.024 |
+| -5% | -107.825 | -107.575 | 0.250 |
+| 0 | -0.377 | -0.559 | 0.183 |
+| +5% | 96.999 | 97.040 | 0.040 |
+| +10% | 185.453 | 185.405 | 0.048 |
 
 These densities are raw, with no zero correction, and both start from the same reset (model bench
-of CI 52e636d). The largest difference, 0.32 count at x = -5%, is the agreement figure; the model
+of CI 9848329). The largest difference, 0.25 count at x = -5%, is the agreement figure; the model
 leaves out the charge that the steered DAC nodes take from INT, which is largest there.
 
 The transistor bench takes its packet from the INT steps 60 ns after each CLK rise, which catch
 the first 20 ns of the next bit's current and the charge of each steering change. It therefore
-reads 220 to 228 mV where the model's packet, Ir T / C, is 238 mV. The packet only scales the
+reads 211 to 218 mV where the model's packet, Ir T / C, is 227 mV. The packet only scales the
 residue term, so the densities agree all the same.
 
 `make records` runs what is too long for CI on the model fitted at tt_1v80_27C (make records
@@ -319,9 +328,9 @@ ec31191):
 
 The model_window bench also ramps the noiseless model across D = 0 in steps of 0.001% of x, one
 8192-cycle window a step, and prints the widest span over which the code does not move. It reads
-0.010% of x (CI 52e636d), code 0 from +0.016% to +0.025% of x, at the stretch target of 0.01%. The
-conductance at INT (G_OUT plus the mean of G_SINK and G_SOURCE, 4.4 nS, against 5.35 pF) leaks
-8.3e-4 of INT's offset a period, and a first-order loop with that leak locks its pattern over
+0.010% of x (CI 9848329), code 0 from +0.010% to +0.019% of x, at the stretch target of 0.01%. The
+conductance at INT (G_OUT plus the mean of G_SINK and G_SOURCE, 4.4 nS, against 5.59 pF) leaks
+7.9e-4 of INT's offset a period, and a first-order loop with that leak locks its pattern over
 about +-0.005% of x around D = 0. It read 0.013% with 5.6 nS before the swap switches went under
 the cascodes.
 
