@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 * sets the latches up; the counted ones follow at 1.2 us and every microsecond after.
 * Each source drives its pin through 50 ohm, because the extraction puts coupling capacitors
 * between pins, and a capacitor between two ideal sources stalled the time step at a PHI2 edge.
-.param gap=2.2n phi1_width=19.1n edge=0.1n period=1u start=0.2u
+.param gap=2.33n phi1_width=17.5n edge=0.1n period=1u start=0.2u
 vphi1 phi1_source 0 pulse(0 {vdd} {start+gap-edge/2} {edge} {edge} {phi1_width-edge} {period})
 vphi1b phi1b_source 0 pulse({vdd} 0 {start+gap-edge/2} {edge} {edge} {phi1_width-edge} {period})
 vphi2 phi2_source 0 pulse({vdd} 0 {start-edge/2} {edge} {edge} {2*gap+phi1_width-edge} {period})

@@ -483,8 +483,8 @@ Figures that moved with the drawn blocks
      (signoff/pending, ``mim_extraction``). At x = -5% the model moved by 0.065 count and the
      transistors by 0.007, so the change is the model's, through its fitted C_INT.
    - ``zero_residue_cold_minus`` and ``zero_residue_hot_minus`` at ff_2v00_85C rose from 1.10 and
-     1.42 to 1.29 and 1.53 counts of 256 (rerun on commit ca0be16, since every zero-procedure run
-     of that CI stopped in the bench's own check of its draws). With the test pairs on their
+     1.42 to 1.29 and 1.53 counts of 256 (rerun on commit ca0be16 and in the CI of c441eec, since
+     every zero-procedure run of that CI stopped in the bench's own check of its draws). With the test pairs on their
      schematic they read 1.10 and 1.42 again, and the nominal die moved by 0.01 count, so the
      circuit is the same. The drawn test pairs are other instances, so each seed draws another die:
      the sigmas stay alike (0.36 and 0.26 against 0.35 and 0.27) while the means of the 30 samples

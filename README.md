@@ -39,8 +39,9 @@ Transducer (master's thesis, King Mongkut's Institute of Technology Ladkrabang, 
 The figures below come from the `.ci/run` in a clean clone of commit 9848329 on 2026-12-24, the
 first with every block drawn, except the rows marked `make core` (one run of that target on the
 core before its swap switches, commit 13a268c) and the zero-procedure rows, whose runs in that CI
-failed in the bench's own check (doc/failures.rst) and which come from
-`signoff sim signoff/woomet.toml zero_procedure` on commit ca0be16, which fixed that check. Every block is
+stopped in the bench's own check (doc/failures.rst) and which come from the clean-clone CI of
+commit c441eec, after the fix. That CI ended in SIGNOFF PASS on every configuration with every
+other figure the same. Every block is
 simulated from its drawn layout with the capacitance extracted and the parallel units merged
 (build/layout/NAME_merged.spice), and the nets between blocks carry the wire loads of
 `spice/woomet_channel.spice`. Each block's own row runs on that block alone in its own
@@ -467,18 +468,23 @@ sigma) is cancelled by the crossed reading (review R2).
 
 ## Run time
 
-The whole `.ci/run` in a clean clone of commit 52e636d took 27 minutes of wall time and
-145 CPU-minutes on 8 cores (2026-12-24), against the aims of 30 minutes and 150 CPU-minutes;
-`.ci/run` prints both as its last line. The Makefile runs `nproc / 2` sign-off jobs at once and
-lets each command bench start two ngspice processes, so no more simulations run than cores; at
-most 8 ngspice processes ran at once (counted every 2 s).
+The whole `.ci/run` in a clean clone of commit c441eec, with every block drawn, took 31 minutes of
+wall time and 161 CPU-minutes on 8 cores (2026-12-24), against the aims of 30 minutes and 150
+CPU-minutes; `.ci/run` prints both as its last line. Every configuration ended in SIGNOFF PASS,
+with every figure that of CI 9848329 and the zero-procedure rows those given above. The Makefile
+first runs the five block configurations side by side, `nproc / 2` at a time with two processes
+each, and then the channel's configuration with `nproc / 2` sign-off jobs that each let a command
+bench start two ngspice processes, so no more simulations run than cores; at most 8 ngspice
+processes ran at once (counted every 2 s). Both aims are missed and `ci_cpu_time` stays in
+`signoff/pending`.
 
-A second clean-clone run, of commit 4fa71ff, which changes only documents and the reasons in
-`signoff/pending`, ended in SIGNOFF PASS on both configurations as well, with every figure the
-same, but took 30 minutes and 161 CPU-minutes: its segments cost 1.62 to 2.00 s of CPU a cycle
-against 1.48 to 1.68 for the same work, 114.5 transient CPU-minutes against 101.9. The aim of 150
-is therefore not met with margin, and `ci_cpu_time` is listed in `signoff/pending` with both runs.
-On 2 cores the slower run would take about 89 minutes by the estimate below.
+The first run with every block drawn, of commit 9848329, took 37 minutes and 182 CPU-minutes with
+its zero-procedure runs stopped early; its segments cost 1.82 to 2.35 s of CPU a cycle against 1.53
+to 1.73 in the run of c441eec, for the same circuits. One segment at tt cost 1.70 s a cycle with
+every block drawn and 1.78 s with only the core drawn, in one run of four that shared the machine,
+so the drawn blocks add no measurable cost to a channel cycle; the block configurations add about
+12 CPU-minutes and 3 minutes of wall time. The earlier runs with only the core drawn took 27 and
+30 minutes and 145 and 161 CPU-minutes for the same work (commits 52e636d and 4fa71ff).
 
 The run of commit 1f1eae8, the same design with 130-cycle ripple segments, took 28 minutes and
 155 CPU-minutes: the swap had added 24 switches and 4 inverters to every channel cycle and the
@@ -490,27 +496,29 @@ smallest headroom 161.5 mV in both and every decision right.
 
 The transient segments take most of it. Each is its own ngspice process: a reset of 30 us, then
 128 cycles (70 in the ripple runs). The CPU-minutes are the sums of the seconds each segment
-printed in that run.
+printed in the run of c441eec.
 
 | transient work of one CI | segments | simulated cycles | CPU-minutes |
 |---|---|---|---|
-| channel: 3 corners, 5 segments each | 15 | 2,370 | 61.9 |
-| ripple: 2 corners, 2 x, clean and disturbed | 8 | 800 | 20.1 |
-| supply: 64 cycles | 1 | 94 | 2.5 |
-| model: 4 transistor segments | 4 | 632 | 17.3 |
-| total transient | 28 | 3,896 | 101.9 |
-| the rest: build, unit tests, block benches, DC, mismatch samples at three processes, model fits and ramp, counter bench and flow, faults, core configuration | | | 43 |
-| whole CI | | | 145 |
+| channel: 3 corners, 5 segments each | 15 | 2,370 | 65.4 |
+| ripple: 2 corners, 2 x, clean and disturbed | 8 | 800 | 21.1 |
+| supply: 64 cycles | 1 | 94 | 2.6 |
+| model: 4 transistor segments | 4 | 632 | 17.0 |
+| total transient | 28 | 3,896 | 106.1 |
+| the rest: build, unit tests, the five block configurations, block benches, DC, mismatch samples at three processes, model fits and ramp, counter bench and flow, faults | | | 55 |
+| whole CI | | | 161 |
 
-A segment cost 1.48 to 1.68 s of CPU a cycle with eight simulations on eight cores. Alone on a
+A segment cost 1.53 to 1.73 s of CPU a cycle with eight simulations on eight cores. Alone on a
 core it cost 1.1 s a cycle on the extracted core with merged units and 0.8 s on the core's
 schematic before the swap switches (reltol 1e-4 and no step limit, doc/failures.rst), against an
 aim of 0.4 s that four settings did not reach; it is listed as `cycle_time`.
 
-On 2 cores the Makefile runs one sign-off job of two processes at a time. As an estimate, not a
-run, the wall time is then about half the CPU-minutes, 73 minutes, plus the serial build
-and the counter's flow (about 3 minutes), plus half of the three rounds in which a corner's fifth
-channel segment runs alone (about 5 minutes), so about 81 minutes against CI's 120.
+On 2 cores the Makefile runs one sign-off job of two processes at a time, the block
+configurations one after another. As an estimate, not a run, the wall time is then about half the
+CPU-minutes, 81 minutes, plus the serial build and the counter's flow (about 3 minutes), plus half
+of the three rounds in which a corner's fifth channel segment runs alone (about 5 minutes), so
+about 89 minutes against CI's 120; with the slower segments of the run of 9848329 it would be
+about 100.
 
 At each corner one segment at x = -5% was run at 128 and at 256 cycles, outside CI on commit
 5a75e37's circuits (`benches/channel.py supply`, extracted core):

@@ -70,8 +70,9 @@ Every figure names the run that made it and its source. The runs are:
   configuration judges its DRC, LVS and own row, and all five of those ended in SIGNOFF PASS.
   Channel and model segments are 128 cycles from a 30 us reset, ripple segments 70. The
   zero-procedure runs of that CI failed in the bench's own check.
-- **zero procedure ca0be16**: `signoff sim signoff/woomet.toml zero_procedure` on commit ca0be16,
-  which fixed that check, every block extracted, 30 fixed-seed samples at each process.
+- **CI c441eec**: the same on commit c441eec, after the fix of that check. Every configuration ended
+  in SIGNOFF PASS, every other figure was that of CI 9848329, and the zero-procedure rows come
+  from it.
 - **CI 52e636d**: the same on commit 52e636d, with only the input core drawn and the other blocks
   from their schematics, before the clock generator's change for its drawn wiring.
 - **make core 13a268c**: `make core` on commit 13a268c, the core before its swap switches extracted
@@ -140,9 +141,9 @@ density within 0.001 count (`benches/channel.py supply --cycles 128`, commit 1f1
 | gain pair density from DC currents | 0.3027 to 0.3127 | 0.30753 to 0.30759 | 0.0048 | every corner | extracted (c) | CI 9848329 |
 | the same, test pairs alone with wire resistance | 0.3027 to 0.3127 | 0.3080 to 0.3081 | 0.0046 | every corner | extracted (rc) | CI 9848329 |
 | conductance at INT with the reset open | 0.5 nS | below 1e-7 | 0.5 | ff_2v00_85C | extracted (c) | CI 9848329 |
-| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -0.51, 0.94, 0.60, 1.00 | 1.00 | tt_1v80_27C | every block extracted | zero procedure ca0be16 |
-| the same | within 2 counts of 256 | -0.68, -0.94, 0.53, 0.84 | 1.06 | ss_1v60_0C | the same | zero procedure ca0be16 |
-| the same | within 2 counts of 256 | -0.50, 1.29, 1.02, 1.53 | 0.47 | ff_2v00_85C | the same | zero procedure ca0be16 |
+| stored-zero residue, 3 sigma of 30 samples, 1.6 V 0 C and 2.0 V 85 C, x = 0 and -5% | within 2 counts of 256 | -0.51, 0.94, 0.60, 1.00 | 1.00 | tt_1v80_27C | every block extracted | CI c441eec |
+| the same | within 2 counts of 256 | -0.68, -0.94, 0.53, 0.84 | 1.06 | ss_1v60_0C | the same | CI c441eec |
+| the same | within 2 counts of 256 | -0.50, 1.29, 1.02, 1.53 | 0.47 | ff_2v00_85C | the same | CI c441eec |
 | the same, 200 samples at each process | within 2 counts of 256 | -0.53, -1.10, 0.60, 1.08 (tt); -0.76, -1.21, 0.52, 0.98 (ss); -0.49, 1.19, 0.96, 1.46 (ff) | 0.54 | tt, ss, ff | extracted core, test pairs schematic | make mismatch 1f1eae8 |
 | model through the test procedure, 8192-cycle windows | 2 counts of 256 | 0.40 | 1.60 | tt_1v80_27C | model | CI 9848329 |
 | model gain pair density after the stored zero | 0.3027 to 0.3127 | 0.30688 | 0.0042 | tt_1v80_27C | model | CI 9848329 |
@@ -429,9 +430,9 @@ Every row of the specification is met. These items stay open in signoff/pending:
 
 | item | best figure | aim |
 |---|---|---|
-| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.48 to 1.68 s under CI's load (CI 52e636d) | 0.4 s |
+| cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.53 to 1.73 s under CI's load with every block drawn (CI c441eec) | 0.4 s |
 | input_node_rc | 0.0065 mV and 71.2 deg with wire resistance on the core before its swap switches (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
-| ci_cpu_time | 145 and 161 CPU-minutes, 27 and 30 min, in two clean-clone runs of the same work (CI 52e636d, CI 4fa71ff) | 150 CPU-minutes and 30 min on 8 cores |
+| ci_cpu_time | 161 CPU-minutes and 31 min with every block drawn (CI c441eec); 182 and 37 on a slower run of the same circuits (CI 9848329) | 150 CPU-minutes and 30 min on 8 cores |
 | segment_int_sample | INT is read 35 ns after the DAC switches: packet 2 to 8% low, about 0.1 count of window-end error on 128-cycle segments | INT read before the switching |
-| review_D14, review_D15 | the planted slips and the resistance extraction of blocks not yet drawn | every block drawn |
+| mim_extraction | tool: the extraction counts 231 fF between the integrator's MIM plates on top of the devices, 4.6% of C_INT | the MIM devices alone |
