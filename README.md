@@ -475,8 +475,10 @@ with every figure that of CI 9848329 and the zero-procedure rows those given abo
 first runs the five block configurations side by side, `nproc / 2` at a time with two processes
 each, and then the channel's configuration with `nproc / 2` sign-off jobs that each let a command
 bench start two ngspice processes, so no more simulations run than cores; at most 8 ngspice
-processes ran at once (counted every 2 s). Both aims are missed and `ci_cpu_time` stays in
-`signoff/pending`.
+processes ran at once (counted every 2 s). A second clean-clone run, of commit 500a0c8, which
+changes only the comparator bench's phase timing and documents, ended in SIGNOFF PASS on every
+configuration with the same figures and took 30 minutes and 152 CPU-minutes (segments of 1.44 to
+1.59 s of CPU a cycle). The CPU aim is missed in both and `ci_cpu_time` stays in `signoff/pending`.
 
 The first run with every block drawn, of commit 9848329, took 37 minutes and 182 CPU-minutes with
 its zero-procedure runs stopped early; its segments cost 1.82 to 2.35 s of CPU a cycle against 1.53

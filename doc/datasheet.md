@@ -433,6 +433,6 @@ Every row of the specification is met. These items stay open in signoff/pending:
 | cycle_time | 1.1 s of CPU a channel cycle alone on the extracted core (0.8 on the schematic), 1.53 to 1.73 s under CI's load with every block drawn (CI c441eec) | 0.4 s |
 | input_node_rc | 0.0065 mV and 71.2 deg with wire resistance on the core before its swap switches (make core 13a268c), outside CI | in CI |
 | bench_measurement_tests | the block benches' own measurements have no tests | tests |
-| ci_cpu_time | 161 CPU-minutes and 31 min with every block drawn (CI c441eec); 182 and 37 on a slower run of the same circuits (CI 9848329) | 150 CPU-minutes and 30 min on 8 cores |
+| ci_cpu_time | 152 CPU-minutes and 30 min with every block drawn (CI 500a0c8), 161 and 31 (CI c441eec), 182 and 37 on a slower run of the same circuits (CI 9848329) | 150 CPU-minutes and 30 min on 8 cores |
 | segment_int_sample | INT is read 35 ns after the DAC switches: packet 2 to 8% low, about 0.1 count of window-end error on 128-cycle segments | INT read before the switching |
 | mim_extraction | tool: the extraction counts 231 fF between the integrator's MIM plates on top of the devices, 4.6% of C_INT | the MIM devices alone |
