@@ -415,6 +415,9 @@ x = -5% short at tt
 Drawn blocks
 ------------
 
+The figures of these notes come from the extracted blocks, with the schematic named where it is
+compared, in `signoff sim` runs made while drawing, unless a note names a CI run.
+
 Evaluate window of the first drawn clock generator
    The first layout of the clock generator, in rows and a trunk channel like the core's, put 25 to
    40 fF of wiring on every node of the chain. On its extraction the CLK rise to PHI2 rise read

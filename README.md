@@ -147,7 +147,8 @@ one count of 256 in the stored zero is 9.8 ohm between the zero pair's paths and
 | clock_gen | 62.2 x 26.3 um | 1,634 um2 | one row pair of gates with local wires, RDLY as two 40 um segments and CDLY beside it |
 | floorplan | 776.9 x 540.6 um | 419,963 um2 | the core at the bottom left, the integrator, clock generator and comparator in one row above it, the test pairs beside it, 20 um between blocks |
 
-The areas are the bounding boxes of the GDS, from `make layout` on commit c187c4a. In the core the
+The areas are the bounding boxes of the GDS, from `make layout` on commit c187c4a for the blocks
+and on commit 9848329 for the floorplan. In the core the
 steering switches end the cascode rows of the Ir units, so that the Ir outputs stay inside their
 rows (10.8 and 11.8 fF of wiring capacitance). The NMOS swap switches end the nfet cascode row and
 the PMOS ones the flip-cascode row, each switch mirrored about its group's centre with its

@@ -213,7 +213,8 @@ tt_025C_1v80, routed, CI 9848329), so the channel with its counter takes about 4
 | window counter | 81 x 81 um die, 345 cells | routed by the stock flow, counter ec31191 |
 | channel floorplan | 419,963 um2 (776.9 x 540.6 um) | blocks placed with 20 um channels, counter and top-level routing not included (layout/floorplan.py) |
 
-The block areas are the bounding boxes of the GDS from `make layout` on commit c187c4a.
+The block areas are the bounding boxes of the GDS from `make layout` on commit c187c4a, and the
+floorplan's on commit 9848329.
 
 ## Production test
 
