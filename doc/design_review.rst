@@ -398,3 +398,9 @@ values and process corners that no bench used. D13 to D16 came from a read of th
        flip's margin, and two-by-two Ir units for the gain, rejected for their body effect.
      - zero_procedure figures ``nominal_*`` and ``drift_*``; ``benches/mismatch_table.py`` in
        ``make mismatch``; README mismatch tables. Built.
+   * - D17
+     - The datasheet's three CLK rises of RST after power-up fell short of the 30 us the bias bank
+       and VREF take to settle.
+     - minor
+     - RST held until 30 us after VDD starts to rise.
+     - Datasheet, README, doc/failures.rst.

@@ -21,8 +21,11 @@ on-chip test pairs and the counter.
   20 kOhm with one temperature coefficient, and each pin sees about 5 pF of pad and lead.
 - Feed 1 uA into IBIAS and a 1 MHz clock into CLK. The counter's CLK must come through a buffer,
   because its timing assumes a buf_2 drive and the cells allow 1.5 ns transitions.
-- Hold RST high for at least three CLK rises after power-up. RST parks the DAC, ties INT to VRST
-  and clears the counter, and the first window opens on the first CLK rise after RST falls.
+- After power-up, hold RST high until at least 30 us after VDD starts to rise, as every channel
+  segment bench does, because the bias bank and VREF settle over that time and a window that opens
+  sooner reads low (doc/failures.rst, "Start-up from the supply ramp"). A later reset must span at
+  least three CLK rises. RST parks the DAC, ties INT to VRST and clears the counter, and the first
+  window opens on the first CLK rise after RST falls.
 - Read CODE on each VALID strobe, once every 8192 cycles (8.192 ms). A reading is
   D = (CODE - Z) / 8192, with Z the zero stored at production test, and x = D / (8 - D).
 - A change of TEST_ZERO or TEST_GAIN restarts the window and withholds VALID for one window. A
@@ -219,8 +222,9 @@ floorplan's on commit 9848329.
 ## Production test
 
 The tester runs at 1.8 V and 27 C. Each step below sets the TEST pins during RST (held for at
-least three CLK rises) and reads the first window after RST falls. A tester that changes the pins
-while the channel runs must skip the withheld window after each change instead.
+least three CLK rises, and after power-up as How it is used says) and reads the first window after
+RST falls. A tester that changes the pins while the channel runs must skip the withheld window
+after each change instead.
 
 1. TEST_ZERO = 1, TEST_GAIN = 0: one window gives the zero count Z1.
 2. TEST_ZERO = 1, TEST_GAIN = 1: one window gives the crossed zero count Z2.
