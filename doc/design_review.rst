@@ -399,8 +399,8 @@ values and process corners that no bench used. D13 to D16 came from a read of th
      - zero_procedure figures ``nominal_*`` and ``drift_*``; ``benches/mismatch_table.py`` in
        ``make mismatch``; README mismatch tables. Built.
    * - D17
-     - The datasheet's three CLK rises of RST after power-up fell short of the 30 us the bias bank
-       and VREF take to settle.
+     - The datasheet's three CLK rises of RST after power-up fell short of the bias bank's and
+       VREF's 30 us settling.
      - minor
-     - RST held until 30 us after VDD starts to rise.
+     - RST held 30 us from the ramp's start and 25 us at full VDD.
      - Datasheet, README, doc/failures.rst.

@@ -226,9 +226,9 @@ phases and take the mean, as the count does.
 5. In use, with both TEST pins low, a reading is the count minus the stored zero.
 
 The tester runs at 1.8 V and 27 C. RST must span at least three CLK rises, because the TEST
-synchroniser has no reset, and after power-up until 30 us after VDD starts to rise. A change of a
-TEST pin outside reset restarts the window and withholds VALID for one window; a VALID within two
-CLK rises of the change still belongs to the old mode.
+synchroniser has no reset, and after power-up until 30 us after VDD starts to rise and 25 us after
+it reaches its level. A change of a TEST pin outside reset restarts the window and withholds VALID
+for one window; a VALID within two CLK rises of the change still belongs to the old mode.
 
 `make tester` (commit ec31191, tt_1v80_27C) stored a zero of 0.0 and a gain count of 312 from
 1024-cycle windows on transistors, a gain density of 0.30469 after the zero, and read x = +5% as

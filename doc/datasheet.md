@@ -21,9 +21,10 @@ on-chip test pairs and the counter.
   20 kOhm with one temperature coefficient, and each pin sees about 5 pF of pad and lead.
 - Feed 1 uA into IBIAS and a 1 MHz clock into CLK. The counter's CLK must come through a buffer,
   because its timing assumes a buf_2 drive and the cells allow 1.5 ns transitions.
-- After power-up, hold RST high until at least 30 us after VDD starts to rise, as every channel
-  segment bench does, because the bias bank and VREF settle over that time and a window that opens
-  sooner reads low (doc/failures.rst, "Start-up from the supply ramp"). A later reset must span at
+- After power-up, hold RST high until at least 30 us after VDD starts to rise and 25 us after it
+  reaches its level, as every channel segment bench does with its 5 us ramp, because the bias bank
+  and VREF settle over that time and a window that opens sooner reads low (doc/failures.rst,
+  "Start-up from the supply ramp"). The benches run no slower ramp. A later reset must span at
   least three CLK rises. RST parks the DAC, ties INT to VRST and clears the counter, and the first
   window opens on the first CLK rise after RST falls.
 - Read CODE on each VALID strobe, once every 8192 cycles (8.192 ms). A reading is
